@@ -1,0 +1,449 @@
+"""Single-expression drain-current fits of sg13_lv_nmos, taken from ngspice sweeps."""
+
+import argparse
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+
+CORNERS = {
+    "typical": ("mos_tt", 27.0),
+    "slow_cold": ("mos_ss", -20.0),
+    "slow_hot": ("mos_ss", 85.0),
+    "fast_cold": ("mos_ff", -20.0),
+}
+CORNER_ALIASES = {"tt": "typical", "ss": "slow_cold", "ff": "fast_cold"}
+
+FINGER_WIDTH_UM = 2.0
+COMMON_SOURCE_V = 0.28
+QUAD_DRAIN_V = 0.9
+
+# fit window and weights
+FLOOR_CURRENT = 2e-8
+WEAK_FRACTION = 0.01
+TOP_FRACTION = 2.0
+
+
+def corner_settings(corner):
+    name = CORNER_ALIASES.get(corner, corner)
+    if name not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    return name, *CORNERS[name]
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+
+
+@dataclass(frozen=True)
+class Geometry:
+    width_um: float
+    fingers: int
+    drain: float
+    source: float
+    length_um: float = 0.13
+
+    def instance(self, drain, gate, source):
+        return (f"X1 {drain} {gate} {source} 0 sg13_lv_nmos w={self.width_um:g}u "
+                f"l={self.length_um:g}u ng={self.fingers}")
+
+
+def transconductor_geometry():
+    return Geometry(width_um=64.0, fingers=32, drain=COMMON_SOURCE_V, source=0.0)
+
+
+def switch_geometry(width_um):
+    fingers = int(round(width_um / FINGER_WIDTH_UM))
+    if fingers < 1 or abs(fingers * FINGER_WIDTH_UM - width_um) > 1e-9:
+        raise ValueError(f"quad width {width_um} um is not a whole number of {FINGER_WIDTH_UM} um fingers")
+    return Geometry(width_um=width_um, fingers=fingers, drain=QUAD_DRAIN_V, source=COMMON_SOURCE_V)
+
+
+def _softplus(z):
+    return np.logaddexp(0.0, z)
+
+
+def _sigmoid(z):
+    return 0.5 * (1.0 + np.tanh(0.5 * z))
+
+
+@dataclass(frozen=True)
+class MosFit:
+    """I = K V^2 / (1 + theta V), V = 2 n V_T ln(1 + exp((V_GS - V_T0) / (2 n V_T)))."""
+
+    k: float
+    theta: float
+    n: float
+    vt0: float
+    thermal: float
+    body_factor: float = 0.0
+    rms_weak: float = float("nan")
+    rms_strong: float = float("nan")
+
+    @property
+    def slope_voltage(self):
+        return 2.0 * self.n * self.thermal
+
+    def current(self, vgs):
+        v = self.slope_voltage * _softplus((np.asarray(vgs, float) - self.vt0) / self.slope_voltage)
+        return self.k * v * v / (1.0 + self.theta * v)
+
+    def derivatives(self, vgs):
+        """Current and its first three derivatives with respect to V_GS."""
+        s = self.slope_voltage
+        z = (np.asarray(vgs, float) - self.vt0) / s
+        v = s * _softplus(z)
+        sig = _sigmoid(z)
+        v1 = sig
+        v2 = sig * (1.0 - sig) / s
+        v3 = sig * (1.0 - sig) * (1.0 - 2.0 * sig) / s**2
+
+        k, theta = self.k, self.theta
+        denominator = 1.0 + theta * v
+        f0 = k * v * v / denominator
+        f1 = k * v * (2.0 + theta * v) / denominator**2
+        f2 = 2.0 * k / denominator**3
+        f3 = -6.0 * k * theta / denominator**4
+
+        d1 = f1 * v1
+        d2 = f2 * v1**2 + f1 * v2
+        d3 = f3 * v1**3 + 3.0 * f2 * v1 * v2 + f1 * v3
+        return f0, d1, d2, d3
+
+    def vgs_for_current(self, current):
+        """Inverse of current(), closed form through V."""
+        current = np.asarray(current, float)
+        if np.any(current <= 0):
+            raise ValueError("current must be positive")
+        k, theta = self.k, self.theta
+        # K V^2 - theta I V - I = 0
+        v = (theta * current + np.sqrt((theta * current) ** 2 + 4.0 * k * current)) / (2.0 * k)
+        s = self.slope_voltage
+        return self.vt0 + s * (v / s + np.log(-np.expm1(-v / s)))
+
+    def with_width_ratio(self, ratio):
+        return MosFit(self.k * ratio, self.theta, self.n, self.vt0, self.thermal, self.body_factor,
+                      self.rms_weak, self.rms_strong)
+
+
+# ngspice runs
+
+class SimulationError(RuntimeError):
+    pass
+
+
+_ERROR_PATTERN = re.compile(r"\berror\b|\bfatal\b|can't find|cannot find|unknown subckt|no such", re.I)
+
+
+def _spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the sg13g2 models cannot be found")
+    source = Path(root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not source.is_file():
+        raise SimulationError(f"no ngspice init file at {source}")
+    return source.read_text() + "\nset num_threads=1\n"
+
+
+def run_ngspice(deck, outputs, folder=None):
+    """Run one deck in a fresh folder and return the text of each named output file."""
+    with tempfile.TemporaryDirectory(prefix="cavmix_devices_", dir=folder) as work:
+        work = Path(work)
+        (work / ".spiceinit").write_text(_spiceinit())
+        (work / "deck.cir").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env,
+                                  capture_output=True, text=True, timeout=300)
+        except FileNotFoundError as missing:
+            raise SimulationError("ngspice is not on PATH") from missing
+        log = done.stdout + done.stderr
+        if done.returncode != 0 or _ERROR_PATTERN.search(log):
+            raise SimulationError(f"ngspice failed (exit {done.returncode}):\n{log[-3000:]}")
+        texts = {}
+        for name in outputs:
+            path = work / name
+            if not path.is_file() or path.stat().st_size == 0:
+                raise SimulationError(f"ngspice wrote no {name}:\n{log[-3000:]}")
+            texts[name] = path.read_text()
+        return texts
+
+
+def _header(section, temperature):
+    return (f".lib cornerMOSlv.lib {section}\n"
+            f".temp {temperature:g}\n"
+            ".option reltol=1e-6 abstol=1e-15 vntol=1e-9\n")
+
+
+def sweep(geometry, section="mos_tt", temperature=27.0, stop=1.2, step=0.002):
+    """Drain current against V_GS at the geometry's own drain and source levels."""
+    deck = (
+        "cavmix device sweep\n"
+        + _header(section, temperature)
+        + f"vd d 0 {geometry.drain:g}\n"
+        f"vs s 0 {geometry.source:g}\n"
+        "vg g s 0\n"
+        + geometry.instance("d", "g", "s") + "\n"
+        ".control\n"
+        f"dc vg 0 {stop:g} {step:g}\n"
+        "let id = -i(vd)\n"
+        "wrdata sweep.txt id\n"
+        ".endc\n"
+        ".end\n"
+    )
+    text = run_ngspice(deck, ["sweep.txt"])["sweep.txt"]
+    data = np.loadtxt(text.splitlines())
+    expected = int(round(stop / step)) + 1
+    if data.ndim != 2 or data.shape[0] != expected or not np.all(np.isfinite(data)):
+        raise SimulationError(f"sweep returned {data.shape} values, expected {expected} rows")
+    return data[:, 0], data[:, 1]
+
+
+OPERATING_VALUES = ("ids", "gm", "gmb", "cdd", "css", "cgdol", "cgsol", "cjd", "cjs")
+
+
+def operating_point(geometry, vgs, section="mos_tt", temperature=27.0):
+    """PSP operating-point values of one device at the given V_GS."""
+    lines = "\n".join(f"let {name} = @n.x1.nsg13_lv_nmos[{name}]" for name in OPERATING_VALUES)
+    deck = (
+        "cavmix device operating point\n"
+        + _header(section, temperature)
+        + f"vd d 0 {geometry.drain:g}\n"
+        f"vs s 0 {geometry.source:g}\n"
+        f"vg g s {vgs:.6f}\n"
+        + geometry.instance("d", "g", "s") + "\n"
+        ".control\n"
+        "op\n"
+        f"{lines}\n"
+        f"print {' '.join(OPERATING_VALUES)} > op.txt\n"
+        ".endc\n"
+        ".end\n"
+    )
+    text = run_ngspice(deck, ["op.txt"])["op.txt"]
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in OPERATING_VALUES if name not in values]
+    if missing:
+        raise SimulationError(f"operating point lacks {missing}:\n{text}")
+    return values
+
+
+# fit
+
+def _residuals(parameters, vgs, current, weak, scale, thermal):
+    k, theta, n, vt0 = parameters
+    model = MosFit(k, theta, n, vt0, thermal).current(vgs)
+    with np.errstate(divide="ignore"):
+        log_error = np.log(np.maximum(model, 1e-300) / current)
+    return np.where(weak, log_error, (model - current) / scale)
+
+
+def _initial_guess(vgs, current, operating_current, thermal):
+    slope = np.gradient(np.log(current), vgs)
+    n = float(np.clip(1.0 / (slope.max() * thermal), 1.0, 2.5))
+    strong = current > 0.3 * operating_current
+    root = np.sqrt(current[strong])
+    gradient, intercept = np.polyfit(vgs[strong], root, 1)
+    return np.array([gradient**2, 0.3, n, -intercept / gradient])
+
+
+def fit_model(vgs, current, thermal, operating_current, body_factor=0.0):
+    """Levenberg-Marquardt fit of K, theta, n and V_T0.
+
+    Points below 1 % of the operating current are fitted on log current, the rest on current
+    scaled by the operating current, up to twice the operating current.
+    """
+    vgs = np.asarray(vgs, float)
+    current = np.asarray(current, float)
+    keep = (current > FLOOR_CURRENT) & (current < TOP_FRACTION * operating_current)
+    if keep.sum() < 20:
+        raise ValueError(f"only {keep.sum()} sweep points inside the fit window")
+    vgs, current = vgs[keep], current[keep]
+    weak = current < WEAK_FRACTION * operating_current
+
+    parameters = _initial_guess(vgs, current, operating_current, thermal)
+    residual = _residuals(parameters, vgs, current, weak, operating_current, thermal)
+    cost = residual @ residual
+    damping = 1e-3
+    for _ in range(500):
+        jacobian = np.empty((vgs.size, 4))
+        for column in range(4):
+            step = 1e-7 * max(abs(parameters[column]), 1e-3)
+            shifted = parameters.copy()
+            shifted[column] += step
+            jacobian[:, column] = (_residuals(shifted, vgs, current, weak, operating_current, thermal)
+                                   - residual) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        while True:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = parameters + change
+            trial_residual = _residuals(trial, vgs, current, weak, operating_current, thermal)
+            trial_cost = trial_residual @ trial_residual
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                break
+            damping *= 4.0
+            if damping > 1e12:
+                break
+        if damping > 1e12:
+            break
+        converged = np.max(np.abs(change) / np.maximum(np.abs(parameters), 1e-3)) < 1e-10
+        parameters, residual, cost = trial, trial_residual, trial_cost
+        damping = max(damping / 3.0, 1e-12)
+        if converged:
+            break
+
+    k, theta, n, vt0 = (float(value) for value in parameters)
+    if not (k > 0 and n > 0 and np.isfinite(cost)):
+        raise ValueError(f"fit failed: K={k}, theta={theta}, n={n}, V_T0={vt0}")
+    fit = MosFit(k, theta, n, vt0, thermal, body_factor)
+    model = fit.current(vgs)
+    rms_weak = float(np.sqrt(np.mean(np.log(model[weak] / current[weak]) ** 2))) if weak.any() else 0.0
+    rms_strong = float(np.sqrt(np.mean(((model[~weak] - current[~weak]) / current[~weak]) ** 2)))
+    return MosFit(k, theta, n, vt0, thermal, body_factor, rms_weak, rms_strong)
+
+
+def local_series(vgs, current, at, half_width=0.03, order=5):
+    """Current and three derivatives from a local polynomial through the sweep."""
+    near = np.abs(vgs - at) <= half_width
+    if near.sum() <= order + 2:
+        raise ValueError(f"too few sweep points near {at} V")
+    poly = np.polyfit(vgs[near] - at, current[near], order)
+    return poly[-1], poly[-2], 2.0 * poly[-3], 6.0 * poly[-4]
+
+
+class SweepTable:
+    """The sweep itself as a device, for checking what the fit costs.
+
+    Derivatives come from local polynomials at every sweep point. The current and its slope are
+    a cubic Hermite spline through them, so that Newton steps stay consistent, and the second
+    and third derivatives are interpolated linearly. Below the sweep the device is taken as off.
+    """
+
+    def __init__(self, vgs, current, body_factor=0.0, half_width=0.03):
+        self.vgs = np.asarray(vgs, float)
+        self.table = np.array([local_series(self.vgs, current, at, half_width) for at in self.vgs]).T
+        self.table[0] = np.asarray(current, float)
+        self.body_factor = body_factor
+        self._log_current = np.log(np.maximum(self.table[0], 1e-30))
+
+    def derivatives(self, vgs):
+        vgs = np.asarray(vgs, float)
+        x = np.clip(vgs, self.vgs[0], self.vgs[-1])
+        index = np.clip(np.searchsorted(self.vgs, x) - 1, 0, self.vgs.size - 2)
+        step = self.vgs[index + 1] - self.vgs[index]
+        t = (x - self.vgs[index]) / step
+        y0, y1 = self.table[0][index], self.table[0][index + 1]
+        m0, m1 = self.table[1][index] * step, self.table[1][index + 1] * step
+        current = ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * m0
+                   + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * m1)
+        slope = ((6 * t**2 - 6 * t) * y0 + (3 * t**2 - 4 * t + 1) * m0
+                 + (-6 * t**2 + 6 * t) * y1 + (3 * t**2 - 2 * t) * m1) / step
+        inside = vgs >= self.vgs[0]
+        values = [current, slope] + [np.interp(x, self.vgs, row) for row in self.table[2:]]
+        return tuple(np.where(inside, value, 0.0) for value in values)
+
+    def current(self, vgs):
+        return self.derivatives(vgs)[0]
+
+    def vgs_for_current(self, current):
+        return np.interp(np.log(current), self._log_current, self.vgs)
+
+
+@dataclass(frozen=True)
+class DeviceFit:
+    geometry: Geometry
+    fit: MosFit
+    vgs: np.ndarray
+    current: np.ndarray
+
+
+def fit_device(geometry, operating_current, section="mos_tt", temperature=27.0):
+    """Sweep, fit, then read the body factor gmb/gm at the operating current."""
+    vgs, current = sweep(geometry, section, temperature)
+    thermal = thermal_voltage(temperature)
+    fit = fit_model(vgs, current, thermal, operating_current)
+    point = operating_point(geometry, float(fit.vgs_for_current(operating_current)), section, temperature)
+    body = point["gmb"] / point["gm"]
+    fit = MosFit(fit.k, fit.theta, fit.n, fit.vt0, fit.thermal, body, fit.rms_weak, fit.rms_strong)
+    return DeviceFit(geometry, fit, vgs, current)
+
+
+@dataclass(frozen=True)
+class NodeCapacitance:
+    transconductor: float
+    switch_on: float
+    switch_off: float
+    wire: float
+
+    @property
+    def total(self):
+        return self.transconductor + self.switch_on + self.switch_off + self.wire
+
+
+def common_source_capacitance(transconductor, switch, pair_current, wire=10e-15,
+                              section="mos_tt", temperature=27.0):
+    """C_cs from the PSP operating points, with one switch on and its partner off.
+
+    The drain of M1 gives its junction, its gate-drain overlap and its intrinsic drain term. The
+    conducting switch gives its intrinsic source term as well as junction and overlap, the off
+    switch only junction and overlap. Both gates are held at AC ground, as the LO drive is stiff.
+    """
+    m1 = operating_point(transconductor.geometry,
+                         float(transconductor.fit.vgs_for_current(pair_current)), section, temperature)
+    on = operating_point(switch.geometry, float(switch.fit.vgs_for_current(pair_current)),
+                         section, temperature)
+    off = operating_point(switch.geometry, 0.0, section, temperature)
+    return NodeCapacitance(
+        transconductor=m1["cdd"] + m1["cgdol"] + m1["cjd"],
+        switch_on=on["css"] + on["cgsol"] + on["cjs"],
+        switch_off=off["css"] + off["cgsol"] + off["cjs"],
+        wire=wire,
+    )
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the drain-current model to sg13_lv_nmos sweeps.")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--quad-width", type=float, default=24.0)
+    parser.add_argument("--pair-current", type=float, default=2.0e-3)
+    args = parser.parse_args()
+
+    name, section, temperature = corner_settings(args.corner)
+    print(f"corner {name}: {section}, {temperature:g} C")
+    print(f"{'device':<12}{'K mA/V2':>10}{'theta 1/V':>11}{'n':>7}{'V_T0 V':>9}{'gmb/gm':>8}"
+          f"{'rms weak':>10}{'rms strong':>12}")
+    devices = {
+        "gm pair": fit_device(transconductor_geometry(), args.pair_current, section, temperature),
+        "quad": fit_device(switch_geometry(args.quad_width), args.pair_current, section, temperature),
+    }
+    for label, device in devices.items():
+        fit = device.fit
+        print(f"{label:<12}{fit.k * 1e3:>10.2f}{fit.theta:>11.3f}{fit.n:>7.3f}{fit.vt0:>9.4f}"
+              f"{fit.body_factor:>8.3f}{fit.rms_weak * 100:>9.1f}%{fit.rms_strong * 100:>11.2f}%")
+
+    pair = devices["gm pair"]
+    vgs = float(pair.fit.vgs_for_current(args.pair_current))
+    fitted = pair.fit.derivatives(vgs)
+    swept = local_series(pair.vgs, pair.current, vgs)
+    print(f"\ngm pair at {args.pair_current * 1e3:g} mA, V_GS = {vgs:.4f} V")
+    for order, (a, b) in enumerate(zip(fitted, swept)):
+        print(f"  d{order}I/dV{order}  fit {float(a):>11.4g}   sweep {float(b):>11.4g}")
+
+    node = common_source_capacitance(pair, devices["quad"], args.pair_current,
+                                     section=section, temperature=temperature)
+    print(f"\nC_cs = {node.total * 1e15:.1f} fF (M1 {node.transconductor * 1e15:.1f}, switch on "
+          f"{node.switch_on * 1e15:.1f}, switch off {node.switch_off * 1e15:.1f}, wire {node.wire * 1e15:.1f})")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,354 @@
+"""Time-varying power and Volterra series of the switching pair, cascaded with the transconductor.
+
+The method follows M. T. Terrovitis and R. G. Meyer, "Intermodulation distortion in
+current-commutating CMOS mixers," IEEE Journal of Solid-State Circuits, vol. 35, no. 10,
+Oct. 2000 (sections III and IV). The equations below are derived again here, in our own signs.
+
+One switching pair carries the tail current I_T + i from its transconductor. Its gates sit at
+v_q + c(t) and v_q - c(t), with c(t) = (A/2) cos(w_LO t) and A the peak differential LO
+amplitude. We solve for u = v_q - v_cs, so that the switches see V_GS = u + c and u - c, and
+
+    C u' = I_T + i - I(u + c) - I(u - c).
+
+With i = 0 this gives the periodic operating point u0(t). A small i moves u by e, and
+
+    C e' + G e + Q2 e^2 + Q3 e^3 = i,    G = sum I',  Q2 = sum I''/2,  Q3 = sum I'''/6,
+
+while the differential output current moves by P1 e + P2 e^2 + P3 e^3, with P_k the same sums
+taken with the sign of each switch. For i = exp(jwt) the Volterra kernels e_k(t) exp(j sum w t)
+obey, order by order,
+
+    C (j W + d/dt) e1 + G e1 = 1
+    C (j W + d/dt) e2 + G e2 = -Q2 e1a e1b
+    C (j W + d/dt) e3 + G e3 = -2 Q2 {e1a e2bc} - Q3 e1a e1b e1c
+
+where W is the sum of the tone frequencies and {} is the mean over the three choices of the
+singled-out tone. The output kernels are y1 = P1 e1, y2 = P1 e2 + P2 e1a e1b and
+y3 = P1 e3 + 2 P2 {e1a e2bc} + P3 e1a e1b e1c. Only then is the Fourier term that moves
+w to w - w_LO taken from each y. C = 0 gives the low-frequency power series, whose
+coefficients are y_k at every phase.
+
+The body effect enters as a threshold shift: with gmb/gm = eta the switches see u(1 + eta), and
+the node equation is the same with C replaced by C / (1 + eta).
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+LO_FREQUENCY = 2.400e9
+TONES = (2.440e9, 2.460e9)
+PORT_RESISTANCE = 100.0
+TONE_DBM = -25.0
+
+
+def gate_amplitude(dbm=TONE_DBM, resistance=PORT_RESISTANCE):
+    """Peak tone voltage on each gate of a matched differential port."""
+    port = math.sqrt(2.0 * resistance * 1e-3 * 10.0 ** (dbm / 10.0))
+    return port / 2.0
+
+
+def gate_amplitude_to_dbm(amplitude, resistance=PORT_RESISTANCE):
+    port = 2.0 * amplitude
+    return 10.0 * math.log10(port**2 / (2.0 * resistance) / 1e-3)
+
+
+# transconductor
+
+@dataclass(frozen=True)
+class GmSeries:
+    """Drain current of one pair device, a1 v + a2 v^2 + a3 v^3 of its gate voltage."""
+
+    a1: float
+    a2: float
+    a3: float
+    vgs: float = float("nan")
+
+
+def transconductor_series(device, current):
+    vgs = float(device.vgs_for_current(current))
+    _, d1, d2, d3 = (float(value) for value in device.derivatives(vgs))
+    return GmSeries(d1, d2 / 2.0, d3 / 6.0, vgs)
+
+
+# switching pair operating point
+
+def _pair_currents(device, u, half_lo):
+    first = device.derivatives(u + half_lo)
+    second = device.derivatives(u - half_lo)
+    return first, second
+
+
+def solve_low_frequency(device, tail, half_lo, iterations=80):
+    """u at each LO phase from I(u + c) + I(u - c) = I_T, by bisection then Newton."""
+    half_lo = np.asarray(half_lo, float)
+    spread = np.abs(half_lo)
+    tail = np.broadcast_to(np.asarray(tail, float), half_lo.shape)
+    upper = device.vgs_for_current(tail) + 0.0 * spread
+    lower = device.vgs_for_current(tail / 2.0) - spread
+    for _ in range(iterations):
+        middle = 0.5 * (lower + upper)
+        total = device.current(middle + half_lo) + device.current(middle - half_lo)
+        high = total > tail
+        upper = np.where(high, middle, upper)
+        lower = np.where(high, lower, middle)
+    u = 0.5 * (lower + upper)
+    for _ in range(3):
+        first, second = _pair_currents(device, u, half_lo)
+        u = u - (first[0] + second[0] - tail) / (first[1] + second[1])
+    return u
+
+
+def differentiation_matrix(points, period):
+    """Spectral d/dt on an even grid over one period, Nyquist term dropped."""
+    harmonics = np.fft.fftfreq(points, d=1.0 / points)
+    if points % 2 == 0:
+        harmonics[points // 2] = 0.0
+    omega = 2j * np.pi * harmonics / period
+    return np.fft.ifft(omega[:, None] * np.fft.fft(np.eye(points), axis=0), axis=0).real
+
+
+class SwitchingPair:
+    """Periodic steady state and Volterra kernels of one switching pair with C_cs."""
+
+    def __init__(self, device, tail, amplitude, capacitance=0.0, lo_frequency=LO_FREQUENCY,
+                 points=128, body_factor=None):
+        if points % 2:
+            raise ValueError("the LO grid needs an even number of points")
+        if body_factor is None:
+            body_factor = getattr(device, "body_factor", 0.0)
+        self.device = device
+        self.tail = tail
+        self.amplitude = amplitude
+        self.lo_frequency = lo_frequency
+        self.capacitance = capacitance / (1.0 + body_factor)
+        self.points = points
+        self.phase = 2.0 * np.pi * np.arange(points) / points
+        self.half_lo = 0.5 * amplitude * np.cos(self.phase)
+        self.period = 1.0 / lo_frequency
+        self.derivative = differentiation_matrix(points, self.period)
+
+        self.u = solve_low_frequency(device, tail, self.half_lo)
+        if self.capacitance > 0.0:
+            self.u = self._periodic_steady_state(self.u)
+        self._expand()
+        self._inverses = {}
+        self._first = {}
+        self._second = {}
+
+    def _periodic_steady_state(self, u):
+        operator = self.capacitance * self.derivative
+        for _ in range(60):
+            first, second = _pair_currents(self.device, u, self.half_lo)
+            residual = operator @ u + first[0] + second[0] - self.tail
+            jacobian = operator + np.diag(first[1] + second[1])
+            step = np.linalg.solve(jacobian, residual)
+            # the switch currents are exponential below threshold, so long steps are clipped
+            u = u - np.clip(step, -0.05, 0.05)
+            if np.max(np.abs(step)) < 1e-12:
+                return u
+        raise RuntimeError(f"no periodic steady state for I_T = {self.tail:g} A, A = {self.amplitude:g} V, "
+                           f"C = {self.capacitance:g} F (last step {np.max(np.abs(step)):.3g} V)")
+
+    def _expand(self):
+        first, second = _pair_currents(self.device, self.u, self.half_lo)
+        self.conductance = first[1] + second[1]
+        self.q2 = (first[2] + second[2]) / 2.0
+        self.q3 = (first[3] + second[3]) / 6.0
+        self.p1 = first[1] - second[1]
+        self.p2 = (first[2] - second[2]) / 2.0
+        self.p3 = (first[3] - second[3]) / 6.0
+        self.switch_currents = (first[0], second[0])
+
+    # kernels of e
+
+    def _solve(self, frequency, right):
+        if self.capacitance == 0.0:
+            return right / self.conductance
+        key = round(abs(frequency), 3)
+        if key not in self._inverses:
+            operator = self.capacitance * (2j * np.pi * key * np.eye(self.points) + self.derivative)
+            operator[np.diag_indices(self.points)] += self.conductance
+            self._inverses[key] = np.linalg.inv(operator)
+        inverse = self._inverses[key]
+        if frequency < 0:
+            return np.conj(inverse @ np.conj(right))
+        return inverse @ right
+
+    def e1(self, frequency):
+        key = round(frequency, 3)
+        if key not in self._first:
+            self._first[key] = self._solve(frequency, np.ones(self.points, complex))
+        return self._first[key]
+
+    def e2(self, fa, fb):
+        key = tuple(sorted((round(fa, 3), round(fb, 3))))
+        if key not in self._second:
+            self._second[key] = self._solve(fa + fb, -self.q2 * self.e1(fa) * self.e1(fb))
+        return self._second[key]
+
+    def _mixed(self, fa, fb, fc):
+        return (self.e1(fa) * self.e2(fb, fc) + self.e1(fb) * self.e2(fa, fc)
+                + self.e1(fc) * self.e2(fa, fb)) / 3.0
+
+    def e3(self, fa, fb, fc):
+        right = -2.0 * self.q2 * self._mixed(fa, fb, fc) - self.q3 * self.e1(fa) * self.e1(fb) * self.e1(fc)
+        return self._solve(fa + fb + fc, right)
+
+    # output kernels, periodic in the LO phase
+
+    def y1_t(self, frequency):
+        return self.p1 * self.e1(frequency)
+
+    def y2_t(self, fa, fb):
+        return self.p1 * self.e2(fa, fb) + self.p2 * self.e1(fa) * self.e1(fb)
+
+    def y3_t(self, fa, fb, fc):
+        return (self.p1 * self.e3(fa, fb, fc) + 2.0 * self.p2 * self._mixed(fa, fb, fc)
+                + self.p3 * self.e1(fa) * self.e1(fb) * self.e1(fc))
+
+    # Fourier terms that move the sum frequency down by one LO period
+
+    def down(self, waveform):
+        return complex(np.mean(waveform * np.exp(1j * self.phase)))
+
+    def y1(self, frequency):
+        return self.down(self.y1_t(frequency))
+
+    def y2(self, fa, fb):
+        return self.down(self.y2_t(fa, fb))
+
+    def y3(self, fa, fb, fc):
+        return self.down(self.y3_t(fa, fb, fc))
+
+
+class LowFrequencyPair:
+    """The memoryless switching pair: c1(t) i + c2(t) i^2 + c3(t) i^3 at each LO phase."""
+
+    def __init__(self, device, tail, amplitude, points=256):
+        self.phase = 2.0 * np.pi * np.arange(points) / points
+        half_lo = 0.5 * amplitude * np.cos(self.phase)
+        u = solve_low_frequency(device, tail, half_lo)
+        first, second = _pair_currents(device, u, half_lo)
+
+        # implicit derivatives of I(u + c) + I(u - c) = I_T + i
+        g = first[1] + second[1]
+        q2 = (first[2] + second[2]) / 2.0
+        q3 = (first[3] + second[3]) / 6.0
+        u1 = 1.0 / g
+        u2 = -q2 * u1**2 / g
+        u3 = -(2.0 * q2 * u1 * u2 + q3 * u1**3) / g
+        p1 = first[1] - second[1]
+        p2 = (first[2] - second[2]) / 2.0
+        p3 = (first[3] - second[3]) / 6.0
+        self.u = u
+        self.c1 = p1 * u1
+        self.c2 = p1 * u2 + p2 * u1**2
+        self.c3 = p1 * u3 + 2.0 * p2 * u1 * u2 + p3 * u1**3
+        self.coefficients = tuple(complex(np.mean(c * np.exp(1j * self.phase)))
+                                  for c in (self.c1, self.c2, self.c3))
+
+    def y1(self, frequency):
+        return self.coefficients[0]
+
+    def y2(self, fa, fb):
+        return self.coefficients[1]
+
+    def y3(self, fa, fb, fc):
+        return self.coefficients[2]
+
+
+# cascade with the transconductor
+
+@dataclass(frozen=True)
+class Intermodulation:
+    fundamental: tuple
+    third: tuple
+    gate_amplitude: float
+
+    def ratio(self, side):
+        """IM3 over the weaker fundamental, both as output amplitudes."""
+        weaker = min(abs(value) for value in self.fundamental)
+        return 0.75 * self.gate_amplitude**2 * abs(self.third[side]) / weaker
+
+    def iip3_side_dbm(self, side):
+        tone = gate_amplitude_to_dbm(self.gate_amplitude)
+        return tone - 10.0 * math.log10(self.ratio(side))
+
+    @property
+    def iip3_dbm(self):
+        return min(self.iip3_side_dbm(0), self.iip3_side_dbm(1))
+
+    @property
+    def im3_dbc(self):
+        return 20.0 * math.log10(max(self.ratio(0), self.ratio(1)))
+
+
+def cascade(gm, pair, tones=TONES, amplitude=None, parts="all"):
+    """IM3 at 2 f1 - f2 and 2 f2 - f1 of the double-balanced cell, referred to one gate.
+
+    Each quad pair is fed by one side of the transconductor, i1 = a1 v + a2 v^2 + a3 v^3 and
+    i2 the same of -v, and the output is the difference of the two pairs. So the odd terms of
+    the transconductor add, its a2 meets the pair's second-order kernel through i1 + i2, and
+
+        K1 = 2 a1 Y1(f1)
+        K3 = 2 a3 Y1(2 f1 - f2) + 4 a1 a2 {Y2(f1, f1 - f2), Y2(f1, f1 - f2), Y2(-f2, 2 f1)}
+             + 2 a1^3 Y3(f1, f1, -f2)
+
+    with {} the mean of the three. parts keeps one term alone, to give the share of each:
+    "gm" the first, "cross" the second and "quad" the third.
+    """
+    if parts not in ("all", "gm", "cross", "quad"):
+        raise ValueError(f"unknown part {parts!r}")
+    if amplitude is None:
+        amplitude = gate_amplitude()
+    f1, f2 = tones
+    a1, a2, a3 = gm.a1, gm.a2, gm.a3
+    fundamental = (2.0 * a1 * pair.y1(f1), 2.0 * a1 * pair.y1(f2))
+
+    third = []
+    for near, far in ((f1, f2), (f2, f1)):
+        terms = {}
+        if parts in ("all", "gm"):
+            terms["gm"] = 2.0 * a3 * pair.y1(2.0 * near - far)
+        if parts in ("all", "cross"):
+            crossed = (2.0 * pair.y2(near, near - far) + pair.y2(-far, 2.0 * near)) / 3.0
+            terms["cross"] = 4.0 * a1 * a2 * crossed
+        if parts in ("all", "quad"):
+            terms["quad"] = 2.0 * a1**3 * pair.y3(near, near, -far)
+        third.append(sum(terms.values()))
+    return Intermodulation(fundamental, tuple(third), amplitude)
+
+
+def mixer_iip3(gm, device, tail, lo_amplitude, capacitance, lo_frequency=LO_FREQUENCY, points=128,
+               parts="all"):
+    pair = SwitchingPair(device, tail, lo_amplitude, capacitance, lo_frequency, points)
+    return cascade(gm, pair, parts=parts).iip3_dbm
+
+
+def optimum_lo_amplitude(gm, device, tail, capacitance, low=0.2, high=0.8, points=128, tolerance=2e-3):
+    """LO amplitude of highest IIP3, by a coarse scan then golden-section search."""
+    def iip3(amplitude):
+        return mixer_iip3(gm, device, tail, amplitude, capacitance, points=points)
+
+    grid = np.linspace(low, high, 13)
+    values = np.array([iip3(a) for a in grid])
+    best = int(np.argmax(values))
+    if best in (0, grid.size - 1):
+        return float(grid[best]), float(values[best]), False
+    left, right = grid[best - 1], grid[best + 1]
+    golden = (math.sqrt(5.0) - 1.0) / 2.0
+    x1, x2 = right - golden * (right - left), left + golden * (right - left)
+    v1, v2 = iip3(x1), iip3(x2)
+    while right - left > tolerance:
+        if v1 > v2:
+            right, x2, v2 = x2, x1, v1
+            x1 = right - golden * (right - left)
+            v1 = iip3(x1)
+        else:
+            left, x1, v1 = x1, x2, v2
+            x2 = left + golden * (right - left)
+            v2 = iip3(x2)
+    amplitude = 0.5 * (left + right)
+    return float(amplitude), float(iip3(amplitude)), True
