@@ -24,6 +24,10 @@ FINGER_WIDTH_UM = 2.0
 COMMON_SOURCE_V = 0.28
 QUAD_DRAIN_V = 0.9
 
+# estimated wire load on each cs node, the same shares as in spice/cavmix.spice
+CS_WIRE_SHARES = {"gm": 6e-15, "quad": 6e-15, "top": 4e-15}
+CS_WIRE = sum(CS_WIRE_SHARES.values())
+
 # fit window and weights
 FLOOR_CURRENT = 2e-8
 WEAK_FRACTION = 0.01
@@ -198,11 +202,26 @@ def sweep(geometry, section="mos_tt", temperature=27.0, stop=1.2, step=0.002):
         ".end\n"
     )
     text = run_ngspice(deck, ["sweep.txt"])["sweep.txt"]
-    data = np.loadtxt(text.splitlines())
+    return parse_sweep(text, stop, step)
+
+
+def parse_sweep(text, stop, step):
+    """V_GS and drain current from wrdata text, checked against the sweep that was asked for."""
     expected = int(round(stop / step)) + 1
-    if data.ndim != 2 or data.shape[0] != expected or not np.all(np.isfinite(data)):
-        raise SimulationError(f"sweep returned {data.shape} values, expected {expected} rows")
-    return data[:, 0], data[:, 1]
+    if not text.strip():
+        raise SimulationError("sweep output is empty")
+    try:
+        data = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as garbled:
+        raise SimulationError(f"sweep output is not numeric: {garbled}") from garbled
+    if data.shape != (expected, 2) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"sweep returned {data.shape} values, expected {expected} rows of 2")
+    vgs, current = data[:, 0], data[:, 1]
+    if not np.allclose(vgs, np.linspace(0.0, stop, expected), atol=step / 10):
+        raise SimulationError("sweep voltages do not match the sweep that was asked for")
+    if np.any(np.diff(current) < -1e-9 * np.max(np.abs(current))):
+        raise SimulationError("swept drain current falls with V_GS")
+    return vgs, current
 
 
 OPERATING_VALUES = ("ids", "gm", "gmb", "cdd", "css", "cgdol", "cgsol", "cjd", "cjs")
@@ -390,7 +409,7 @@ class NodeCapacitance:
         return self.transconductor + self.switch_on + self.switch_off + self.wire
 
 
-def common_source_capacitance(transconductor, switch, pair_current, wire=10e-15,
+def common_source_capacitance(transconductor, switch, pair_current, wire=CS_WIRE,
                               section="mos_tt", temperature=27.0):
     """C_cs from the PSP operating points, with one switch on and its partner off.
 

@@ -54,6 +54,23 @@ def gate_amplitude_to_dbm(amplitude, resistance=PORT_RESISTANCE):
     return 10.0 * math.log10(port**2 / (2.0 * resistance) / 1e-3)
 
 
+def _require(condition, message):
+    if not condition:
+        raise ValueError(message)
+
+
+def _positive(value, name):
+    value = float(value)
+    _require(math.isfinite(value) and value > 0.0, f"{name} must be a positive number, got {value!r}")
+    return value
+
+
+def _finite(values, what):
+    for value in values:
+        if not np.all(np.isfinite(value)):
+            raise ValueError(f"the device returned a non-finite {what}")
+
+
 # transconductor
 
 @dataclass(frozen=True)
@@ -67,8 +84,11 @@ class GmSeries:
 
 
 def transconductor_series(device, current):
+    current = _positive(current, "transconductor current")
     vgs = float(device.vgs_for_current(current))
     _, d1, d2, d3 = (float(value) for value in device.derivatives(vgs))
+    _finite((vgs, d1, d2, d3), "transconductor series")
+    _require(d1 > 0.0, f"transconductor has no gain at {current:g} A")
     return GmSeries(d1, d2 / 2.0, d3 / 6.0, vgs)
 
 
@@ -114,8 +134,14 @@ class SwitchingPair:
 
     def __init__(self, device, tail, amplitude, capacitance=0.0, lo_frequency=LO_FREQUENCY,
                  points=128, body_factor=None):
-        if points % 2:
-            raise ValueError("the LO grid needs an even number of points")
+        tail = _positive(tail, "tail current")
+        amplitude = _positive(amplitude, "LO amplitude")
+        lo_frequency = _positive(lo_frequency, "LO frequency")
+        capacitance = float(capacitance)
+        _require(math.isfinite(capacitance) and capacitance >= 0.0,
+                 f"C_cs must be zero or positive, got {capacitance!r}")
+        _require(int(points) == points and points >= 8 and points % 2 == 0,
+                 f"the LO grid needs an even number of points, at least 8, got {points!r}")
         if body_factor is None:
             body_factor = getattr(device, "body_factor", 0.0)
         self.device = device
@@ -153,6 +179,7 @@ class SwitchingPair:
 
     def _expand(self):
         first, second = _pair_currents(self.device, self.u, self.half_lo)
+        _finite(first + second, "switch current or derivative")
         self.conductance = first[1] + second[1]
         self.q2 = (first[2] + second[2]) / 2.0
         self.q3 = (first[3] + second[3]) / 6.0
@@ -227,10 +254,14 @@ class LowFrequencyPair:
     """The memoryless switching pair: c1(t) i + c2(t) i^2 + c3(t) i^3 at each LO phase."""
 
     def __init__(self, device, tail, amplitude, points=256):
+        tail = _positive(tail, "tail current")
+        amplitude = _positive(amplitude, "LO amplitude")
+        _require(int(points) == points and points >= 8, f"the LO grid needs at least 8 points, got {points!r}")
         self.phase = 2.0 * np.pi * np.arange(points) / points
         half_lo = 0.5 * amplitude * np.cos(self.phase)
         u = solve_low_frequency(device, tail, half_lo)
         first, second = _pair_currents(device, u, half_lo)
+        _finite(first + second, "switch current or derivative")
 
         # implicit derivatives of I(u + c) + I(u - c) = I_T + i
         g = first[1] + second[1]
@@ -270,6 +301,7 @@ class Intermodulation:
     def ratio(self, side):
         """IM3 over the weaker fundamental, both as output amplitudes."""
         weaker = min(abs(value) for value in self.fundamental)
+        _require(weaker > 0.0, "the mixer has no conversion gain at this point")
         return 0.75 * self.gate_amplitude**2 * abs(self.third[side]) / weaker
 
     def iip3_side_dbm(self, side):
@@ -303,7 +335,9 @@ def cascade(gm, pair, tones=TONES, amplitude=None, parts="all"):
         raise ValueError(f"unknown part {parts!r}")
     if amplitude is None:
         amplitude = gate_amplitude()
-    f1, f2 = tones
+    amplitude = _positive(amplitude, "tone amplitude")
+    f1, f2 = (_positive(tone, "tone frequency") for tone in tones)
+    _require(f1 != f2, "the two tones must differ")
     a1, a2, a3 = gm.a1, gm.a2, gm.a3
     fundamental = (2.0 * a1 * pair.y1(f1), 2.0 * a1 * pair.y1(f2))
 

@@ -30,6 +30,13 @@ def switching_products(lo, rf):
     return products
 
 
+def if_grid(step, top, listed):
+    """Every multiple of the record's IF spacing that the plan does not list yet."""
+    taken = {round(frequency / step) for frequency in listed.values()}
+    return {f"grid_{count * step / 1e6:g}": count * step
+            for count in range(1, round(top / step) + 1) if count not in taken}
+
+
 # Every strong product at the IF output is listed, including those far above
 # the IF. The drift terms are not orthogonal to a tone, so an unlisted one
 # passes part of itself through them into the low bins. For example, an
@@ -42,25 +49,36 @@ def switching_products(lo, rf):
 # single frequency cannot be split, so each IM3 figure is the bin's total. A
 # double-balanced core suppresses both second-order terms, and where they are
 # not small the IIP3 reads low, never high.
+#
+# The IF harmonics and intermodulation products of higher order are listed
+# too, as a grid of every multiple of the tone spacing up to 200 MHz. Left out,
+# the drift terms passed them into the 20 MHz bin: a 0.23 mV IM3 read 0.8 mV.
 LO = 2.400e9
+GRID_TOP = 200e6
+
+
+def with_grid(output, step):
+    return {**output, **if_grid(step, GRID_TOP, output)}
+
+
 
 PLANS = {
     "convert": Plan(
         start=15e-9,
         length=25e-9,
         port={"rf": 2.440e9, "lo": LO},
-        output={
+        output=with_grid({
             "if": 40e6,
             "hd2": 80e6,
             "hd3": 120e6,
             **switching_products(LO, {"rf": 2.440e9}),
-        },
+        }, 40e6),
     ),
     "twotone": Plan(
         start=30e-9,
         length=50e-9,
         port={"low": 2.440e9, "high": 2.460e9, "lo": LO},
-        output={
+        output=with_grid({
             "fund_low": 40e6,
             "fund_high": 60e6,
             "im3_low": 20e6,
@@ -68,12 +86,12 @@ PLANS = {
             "sum": 100e6,
             "hd2_high": 120e6,
             **switching_products(LO, {"rf_low": 2.440e9, "rf_high": 2.460e9}),
-        },
+        }, 20e6),
     ),
     "iip2": Plan(
         start=30e-9,
         length=100e-9,
-        output={
+        output=with_grid({
             "fund_low": 40e6,
             "fund_high": 50e6,
             "im2": 10e6,
@@ -83,7 +101,7 @@ PLANS = {
             "sum": 90e6,
             "hd2_high": 100e6,
             **switching_products(LO, {"rf_low": 2.440e9, "rf_high": 2.450e9}),
-        },
+        }, 10e6),
     ),
     "lo_leak": Plan(
         start=15e-9,

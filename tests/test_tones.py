@@ -127,6 +127,18 @@ def test_im3_bins_report_their_total(tmp_path, twotone_time):
     assert figures["im3_high_dbc"] < -60.0 - 1
 
 
+def test_if_harmonics_stay_out_of_im3(tmp_path, twotone_time):
+    # fifth-order products and IF harmonics, which a bare plan leaves to the drift terms
+    port, output = twotone_signals(twotone_time, 0.070, 0.060, -60.0, -60.0)
+    for frequency, amplitude in ((140e6, 1.0e-3), (160e6, 0.8e-3), (180e6, 0.5e-3)):
+        output = output + cosine(twotone_time, amplitude, frequency, frequency / 1e8)
+    path = write_record(tmp_path / "harmonics.txt", twotone_time, port, output)
+
+    figures = tones.measure("twotone", tones.read_record(path))
+    assert figures["im3_low_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["im3_high_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: the constant, ramp and square drift terms leave the cubic part "
     "of a 50 mV, 200 ns settling tail, which projects onto the one-cycle 20 MHz "
