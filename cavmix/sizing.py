@@ -8,6 +8,7 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import argparse
 import math
+import shlex
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -31,10 +32,17 @@ QUICK_SEARCH_STEP = 0.05
 
 FIT_CURRENT = 2.5e-3
 NOMINAL_CURRENT = 2.0e-3
-WIRE_CAPACITANCE = 10e-15
+WIRE_CAPACITANCE = devices.CS_WIRE
 POINTS = 96
 QUICK_POINTS = 64
 FINAL_POINTS = 128
+
+# LO fundamental at lo_qp - lo_qn, V peak differential. It must come from the LO buffer bench
+# loaded by the quad. That run has not reported yet, so 0.55 V stands in until it does.
+LO_DELIVERED = 0.55
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "runs" / "sizing.txt"
 
 # choice rules
 LO_LIMIT = 0.8
@@ -51,8 +59,8 @@ class DesignPoint:
     lo_amplitude: float
 
 
-# The point that the typical sizing run chose. A run prints whether it still agrees.
-DESIGN = DesignPoint(quad_width_um=48, pair_current=2.3e-3, lo_amplitude=0.57)
+# The point chosen by the typical run recorded in runs/sizing.txt. A run prints whether it still agrees.
+DESIGN = DesignPoint(quad_width_um=48, pair_current=2.3e-3, lo_amplitude=LO_DELIVERED)
 
 
 # device fits and node capacitance at one corner
@@ -119,6 +127,16 @@ class Row:
     chosen_loss: float = float("nan")
     robust_iip3: float = float("nan")
     limited: bool = False
+    delivered: float = float("nan")
+    delivered_iip3: float = float("nan")
+    delivered_loss: float = float("nan")
+    delivered_robust: float = float("nan")
+
+    @property
+    def fits(self):
+        """The delivered LO lies just below this row's optimum, between the rule's amplitude and it."""
+        return (np.isfinite(self.chosen) and not self.limited and self.optimum_inside
+                and self.chosen - 1e-3 <= self.delivered <= self.optimum + 1e-3)
 
 
 def _golden_maximum(function, left, right, tolerance=1e-3):
@@ -148,8 +166,14 @@ def _crossing(function, low, high, target, tolerance=1e-3):
     return high
 
 
+def _robust(gm_device, switch_device, current, amplitude, capacitance, points, nominal):
+    """The replica holds the pair current to 10 %, so a point is judged at its worst within that."""
+    return min(nominal, *(evaluate(gm_device, switch_device, current * (1.0 + sign * BIAS_TOLERANCE),
+                                   amplitude, capacitance, points)[0] for sign in (-1.0, 1.0)))
+
+
 def map_row(task):
-    gm_device, switch_device, width, current, capacitance, step, points = task
+    gm_device, switch_device, width, current, capacitance, step, points, delivered = task
     amplitudes = np.round(np.arange(0.2, SEARCH_TOP + step / 2, step), 4)
     gm = series.transconductor_series(gm_device, current)
     iip3, low_frequency, loss = [], [], []
@@ -160,6 +184,11 @@ def map_row(task):
         slow = series.LowFrequencyPair(switch_device, current, amplitude)
         low_frequency.append(series.cascade(gm, slow).iip3_dbm)
     row = Row(width, current, gm.vgs, amplitudes, np.array(iip3), np.array(low_frequency), np.array(loss))
+    row.delivered = delivered
+    row.delivered_iip3, row.delivered_loss = evaluate(gm_device, switch_device, current, delivered,
+                                                      capacitance, points)
+    row.delivered_robust = _robust(gm_device, switch_device, current, delivered, capacitance, points,
+                                   row.delivered_iip3)
 
     def total(amplitude):
         return evaluate(gm_device, switch_device, current, amplitude, capacitance, points)[0]
@@ -191,23 +220,18 @@ def map_row(task):
         chosen, row.limited = LO_LIMIT, True
     row.chosen = chosen
     row.chosen_iip3, row.chosen_loss = evaluate(gm_device, switch_device, current, chosen, capacitance, points)
-
-    # the replica holds the pair current to 10 %, so the row is judged at its worst within that
-    row.robust_iip3 = min(
-        row.chosen_iip3,
-        *(evaluate(gm_device, switch_device, current * (1.0 + sign * BIAS_TOLERANCE), chosen,
-                   capacitance, points)[0] for sign in (-1.0, 1.0)))
+    row.robust_iip3 = _robust(gm_device, switch_device, current, chosen, capacitance, points, row.chosen_iip3)
     return row
 
 
-def build_map(setup, widths, currents, step, points, workers=2):
+def build_map(setup, widths, currents, step, points, delivered, workers=2):
     tasks = []
     gm_device = setup.gm_device()
     for width in widths:
         switch = setup.switches[width].fit
         capacitance = setup.capacitance[width].total
         for current in currents:
-            tasks.append((gm_device, switch, width, current, capacitance, step, points))
+            tasks.append((gm_device, switch, width, current, capacitance, step, points, delivered))
     if workers > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             rows = list(pool.map(map_row, tasks))
@@ -217,21 +241,28 @@ def build_map(setup, widths, currents, step, points, workers=2):
 
 
 def choose(rows):
-    """Pick the width and pair current from the map rows.
+    """Pick the width and pair current for the delivered LO amplitude.
 
-    A row counts only where its chosen amplitude honours the rule, so not where it was capped at
-    the map limit, and where the pair switches within the loss budget there. Rows within 0.5 dB
-    of the best IIP3 (the worst over the current tolerance) are taken as equal, and among them
-    the lowest pair current wins, then the lowest LO amplitude, to save supply, quad headroom
-    and LO drive.
+    The LO runs just below the optimum, so a row counts where the delivered amplitude lies between
+    the lowest amplitude within 0.5 dB of the optimum and the optimum itself, and where the pair
+    switches within the loss budget there. Rows within 0.5 dB of the best IIP3 at the delivered
+    amplitude (the worst over the current tolerance) are taken as equal, and among them the lowest
+    pair current wins, then the narrowest quad, to save supply and LO drive.
+
+    When no row qualifies, the rows whose optimum lies above the delivered amplitude are used with
+    the same ranking, and the report says so.
     """
-    usable = [row for row in rows if np.isfinite(row.robust_iip3) and not row.limited
-              and row.chosen_loss >= -MAX_SWITCHING_LOSS_DB]
+    switching = [row for row in rows if np.isfinite(row.delivered_robust)
+                 and row.delivered_loss >= -MAX_SWITCHING_LOSS_DB]
+    usable = [row for row in switching if row.fits]
+    honoured = bool(usable)
     if not usable:
-        raise RuntimeError("no width and current in the map has its LO optimum within reach")
-    best = max(row.robust_iip3 for row in usable)
-    near = [row for row in usable if row.robust_iip3 >= best - TIE_DB]
-    return min(near, key=lambda row: (round(row.current, 9), row.chosen, row.width))
+        usable = [row for row in switching if np.isfinite(row.optimum) and row.optimum >= row.delivered]
+    if not usable:
+        raise RuntimeError("no width and current in the map has its LO optimum above the delivered amplitude")
+    best = max(row.delivered_robust for row in usable)
+    near = [row for row in usable if row.delivered_robust >= best - TIE_DB]
+    return min(near, key=lambda row: (round(row.current, 9), row.width)), honoured
 
 
 # reports
@@ -262,7 +293,7 @@ def format_capacitance(setup):
 def format_map(rows, widths, map_amplitudes, capacitance):
     lines = []
     header = (f"{'I mA':>6}{'V_G V':>7} |" + "".join(f"{a:>6.2f}" for a in map_amplitudes)
-              + f" |{'opt V':>7}{'at opt':>7}{'chosen':>7}{'IIP3':>6}{'worst':>6}")
+              + f" |{'opt V':>7}{'at opt':>7}{'rule V':>7}{'at A_d':>7}{'worst':>6}")
     for width in widths:
         lines.append("")
         lines.append(f"quad {width:g} um, C_cs {capacitance[width].total * 1e15:.1f} fF: "
@@ -277,15 +308,18 @@ def format_map(rows, widths, map_amplitudes, capacitance):
             if np.isfinite(row.optimum):
                 beyond = "" if row.optimum_inside else ">"
                 tail = (f" |{beyond + format(row.optimum, '.3f'):>7}{row.optimum_iip3:>7.1f}"
-                        f"{row.chosen:>6.3f}{'L' if row.limited else ' '}{row.chosen_iip3:>6.1f}"
-                        f"{row.robust_iip3:>6.1f}")
+                        f"{row.chosen:>6.3f}{'L' if row.limited else ' '}{row.delivered_iip3:>7.1f}"
+                        f"{row.delivered_robust:>6.1f}{' ok' if row.fits else ''}")
             else:
                 tail = " |   never switches within the loss budget"
             lines.append(f"{row.current * 1e3:>6.2f}{row.gate:>7.3f} |" + "".join(cells) + tail)
     lines.append("")
     lines.append("* loses more than 1.5 dB of conversion against hard switching.  "
-                 "> optimum at the end of the search.  L capped at the map's 0.8 V.")
-    lines.append("worst: the lowest IIP3 at the chosen amplitude with the pair current 10 % either way.")
+                 "> optimum at the end of the search.")
+    lines.append("rule V: the lowest amplitude within 0.5 dB of the optimum, L where capped at 0.8 V.")
+    lines.append("at A_d: IIP3 at the delivered LO amplitude, worst: the same with the pair current "
+                 "10 % either way.")
+    lines.append("ok: the delivered amplitude lies between the rule's amplitude and the optimum.")
     return lines
 
 
@@ -334,21 +368,26 @@ def predicted_iip3(corner, point=DESIGN, wire=WIRE_CAPACITANCE, gm_series="fit",
 
 
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description="IIP3 maps for the cavmix transconductor and quad.")
     parser.add_argument("--corner", default="typical",
-                        help="typical (tt), slow_cold (ss), slow_hot or fast_cold (ff)")
-    parser.add_argument("--lo-delivered", type=float, default=0.4,
+                        choices=tuple(devices.CORNERS) + tuple(devices.CORNER_ALIASES))
+    parser.add_argument("--lo-delivered", type=float, default=LO_DELIVERED,
                         help="LO amplitude that the buffer delivers at the quad gates, V peak differential")
     parser.add_argument("--wire-ff", type=float, default=WIRE_CAPACITANCE * 1e15,
                         help="wire capacitance on each common-source node, fF")
     parser.add_argument("--gm-series", choices=("fit", "sweep"), default="fit",
                         help="transconductor series from the fitted model or from the sweep itself")
-    parser.add_argument("--quick", action="store_true", help="coarse map for tests")
-    parser.add_argument("--record", action="store_true", help="also write the report to runs/sizing.txt")
-    parser.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
-    if not 0.0 < args.lo_delivered <= SEARCH_TOP:
+    parser.add_argument("--quick", action="store_true", help="coarse map, printed only")
+    parser.add_argument("--output", type=Path, default=None,
+                        help=f"report file, {RECORD.relative_to(ROOT)} unless --quick")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    args = parser.parse_args(arguments)
+    if not (math.isfinite(args.lo_delivered) and 0.0 < args.lo_delivered <= SEARCH_TOP):
         parser.error(f"--lo-delivered must lie in (0, {SEARCH_TOP}] V")
+    if not (math.isfinite(args.wire_ff) and args.wire_ff >= 0.0):
+        parser.error("--wire-ff must be zero or positive")
+    output = args.output if args.output is not None else (None if args.quick else RECORD)
 
     started = time.time()
     if args.quick:
@@ -357,60 +396,65 @@ def main(argv=None):
     else:
         widths, currents, map_amplitudes = WIDTHS_UM, CURRENTS, MAP_AMPLITUDES
         step, points = SEARCH_STEP, POINTS
+    delivered = args.lo_delivered
 
     setup = prepare(args.corner, widths, args.wire_ff * 1e-15, args.gm_series)
-    rows = build_map(setup, widths, currents, step, points, args.workers)
-    chosen = choose(rows)
+    rows = build_map(setup, widths, currents, step, points, delivered, args.workers)
+    chosen, honoured = choose(rows)
     width, current = chosen.width, chosen.current
-    detail = point_report(setup, width, current, chosen.chosen)
+    capacitance = setup.capacitance[width].total
+    detail = point_report(setup, width, current, delivered)
+    fine = evaluate(setup.gm_device(), setup.switches[width].fit, current, delivered, capacitance, 256)[0]
 
-    delivered = args.lo_delivered
-    delivered_iip3, delivered_loss = evaluate(setup.gm_device(), setup.switches[width].fit, current,
-                                              delivered, setup.capacitance[width].total, FINAL_POINTS)
-    if delivered > chosen.optimum:
-        place = "beyond the optimum, on the falling side"
-    elif delivered >= chosen.chosen:
-        place = "between the chosen amplitude and the optimum"
-    else:
-        place = "below the chosen amplitude, on the rising side"
-
-    lines = [f"cavmix sizing, corner {setup.name} ({setup.section}, {setup.temperature:g} C), "
+    command = "python3 -m cavmix.sizing" + "".join(" " + shlex.quote(word) for word in arguments)
+    lines = [f"# generated by make sizing: {command}",
+             f"cavmix sizing, corner {setup.name} ({setup.section}, {setup.temperature:g} C), "
              f"transconductor series from the {setup.gm_series}",
              f"tones 2.440 and 2.460 GHz at {series.TONE_DBM:g} dBm each, "
              f"{series.gate_amplitude() * 1e3:.2f} mV peak on each gate, LO 2.400 GHz",
+             f"delivered LO amplitude A_d {delivered:.3f} V peak differential"
+             + (" (stand-in until the LO buffer bench reports)" if delivered == LO_DELIVERED else ""),
              "", "Drain-current fits"]
     lines += format_fits(setup)
-    lines += ["", "Common-source node, at 2.0 mA"]
+    lines += ["", "Common-source node, at 2.0 mA, wire "
+              + " + ".join(f"{value * 1e15:g} fF {name}" for name, value in devices.CS_WIRE_SHARES.items())
+              + (" by default" if abs(args.wire_ff * 1e-15 - WIRE_CAPACITANCE) > 1e-18 else "")]
     lines += format_capacitance(setup)
     lines += format_map(rows, widths, map_amplitudes, setup.capacitance)
     lines += format_detail(chosen, [round(0.2 + 0.1 * k, 3) for k in range(11)])
 
     gm = detail["gm"]
     other = detail["other_gm_series"]
+    if delivered > chosen.optimum:
+        place = "beyond the optimum, on the falling side"
+    elif delivered >= chosen.chosen - 1e-3:
+        place = "just below the optimum, within 0.5 dB of it"
+    else:
+        place = "more than 0.5 dB below the optimum, on the rising side"
     lines += [
         "",
-        "Chosen point",
+        "Chosen point" + ("" if honoured else
+                          " (no row puts the delivered amplitude within 0.5 dB below its optimum)"),
         f"  quad {width:g} um, pair {current * 1e3:.2f} mA per side (V_GS {detail['gate']:.4f} V), "
-        f"C_cs {setup.capacitance[width].total * 1e15:.1f} fF",
+        f"C_cs {capacitance * 1e15:.1f} fF",
         f"  LO optimum {chosen.optimum:.3f} V{'' if chosen.optimum_inside else ' (end of search)'}, "
         f"IIP3 {chosen.optimum_iip3:.2f} dBm there",
-        f"  LO chosen {chosen.chosen:.3f} V{', capped at the map limit' if chosen.limited else ''}, "
-        f"the lowest amplitude within {NEAR_OPTIMUM_DB} dB of the optimum",
-        f"  IIP3 {detail['iip3']:.2f} dBm (low-frequency series {detail['low_frequency']:.2f}, "
-        f"gm pair alone {detail['gm_share']:.2f}, quad alone {detail['quad_share']:.2f}, "
-        f"gm a2 through the quad {detail['cross_share']:.2f})",
+        f"  lowest amplitude within {NEAR_OPTIMUM_DB} dB of the optimum {chosen.chosen:.3f} V"
+        f"{', capped at the map limit' if chosen.limited else ''}",
+        f"  delivered LO {delivered:.3f} V, {place}",
+        f"  IIP3 at the delivered LO {detail['iip3']:.2f} dBm, {chosen.delivered_robust:.2f} dBm at worst "
+        f"over the current tolerance, {fine:.2f} dBm on a 256-point LO grid",
+        f"  shares: low-frequency series {detail['low_frequency']:.2f}, gm pair alone {detail['gm_share']:.2f}, "
+        f"quad alone {detail['quad_share']:.2f}, gm a2 through the quad {detail['cross_share']:.2f} dBm",
         f"  transconductor a1 {gm.a1 * 1e3:.2f} mS, a2 {gm.a2 * 1e3:.2f} mA/V2, a3 {gm.a3 * 1e3:.2f} mA/V3 "
         f"from the {setup.gm_series}, {other.a1 * 1e3:.2f}, {other.a2 * 1e3:.2f}, {other.a3 * 1e3:.2f} "
         f"from the {detail['other']}",
         f"  IIP3 with the transconductor series from the {detail['other']} {detail['other_gm']:.2f} dBm, "
         f"with both devices taken from their sweeps {detail['swept_both']:.2f} dBm",
         f"  conversion against hard switching {detail['loss']:.2f} dB",
-        "",
-        f"Delivered LO {delivered:.3f} V: {place}, IIP3 {delivered_iip3:.2f} dBm, "
-        f"conversion {delivered_loss:.2f} dB against hard switching",
     ]
     matches = (abs(DESIGN.quad_width_um - width) < 1e-9 and abs(DESIGN.pair_current - current) < 1e-9
-               and abs(DESIGN.lo_amplitude - chosen.chosen) < 0.01)
+               and abs(DESIGN.lo_amplitude - delivered) < 1e-3)
     if not matches:
         lines.append(f"The chosen point differs from the design point held in cavmix.sizing "
                      f"({DESIGN.quad_width_um:g} um, {DESIGN.pair_current * 1e3:.2f} mA, "
@@ -420,21 +464,22 @@ def main(argv=None):
         ("quad_width_um", f"{width:g}"),
         ("pair_current_ma", f"{current * 1e3:.2f}"),
         ("pair_gate_v", f"{detail['gate']:.4f}"),
-        ("c_cs_ff", f"{setup.capacitance[width].total * 1e15:.1f}"),
+        ("c_cs_ff", f"{capacitance * 1e15:.1f}"),
+        ("lo_delivered_v", f"{delivered:.3f}"),
         ("lo_optimum_v", f"{chosen.optimum:.3f}"),
+        ("lo_rule_v", f"{chosen.chosen:.3f}"),
+        ("delivered_just_below_optimum", "1" if chosen.fits else "0"),
         ("iip3_at_optimum_dbm", f"{chosen.optimum_iip3:.2f}"),
-        ("lo_chosen_v", f"{chosen.chosen:.3f}"),
-        ("iip3_at_chosen_dbm", f"{detail['iip3']:.2f}"),
-        ("iip3_low_frequency_at_chosen_dbm", f"{detail['low_frequency']:.2f}"),
+        ("iip3_at_delivered_dbm", f"{detail['iip3']:.2f}"),
+        ("iip3_worst_current_at_delivered_dbm", f"{chosen.delivered_robust:.2f}"),
+        ("iip3_fine_grid_at_delivered_dbm", f"{fine:.2f}"),
+        ("iip3_low_frequency_at_delivered_dbm", f"{detail['low_frequency']:.2f}"),
         ("iip3_gm_share_dbm", f"{detail['gm_share']:.2f}"),
         ("iip3_quad_share_dbm", f"{detail['quad_share']:.2f}"),
         ("iip3_cross_share_dbm", f"{detail['cross_share']:.2f}"),
-        (f"iip3_gm_{detail['other']}_at_chosen_dbm", f"{detail['other_gm']:.2f}"),
-        ("iip3_swept_devices_at_chosen_dbm", f"{detail['swept_both']:.2f}"),
-        ("switching_loss_at_chosen_db", f"{detail['loss']:.2f}"),
-        ("lo_delivered_v", f"{delivered:.3f}"),
-        ("lo_delivered_minus_chosen_v", f"{delivered - chosen.chosen:.3f}"),
-        ("iip3_at_delivered_dbm", f"{delivered_iip3:.2f}"),
+        (f"iip3_gm_{detail['other']}_at_delivered_dbm", f"{detail['other_gm']:.2f}"),
+        ("iip3_swept_devices_at_delivered_dbm", f"{detail['swept_both']:.2f}"),
+        ("switching_loss_at_delivered_db", f"{detail['loss']:.2f}"),
         ("design_point_matches", "1" if matches else "0"),
         ("run_seconds", f"{time.time() - started:.0f}"),
     ]
@@ -443,10 +488,9 @@ def main(argv=None):
 
     text = "\n".join(lines) + "\n"
     sys.stdout.write(text)
-    if args.record:
-        target = Path("runs", "sizing.txt")
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
+    if output is not None:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
     return 0
 
 

@@ -18,6 +18,7 @@ class Plan:
     length: float
     port: dict[str, float] = field(default_factory=dict)
     output: dict[str, float] = field(default_factory=dict)
+    vectors: tuple[str, str] = ("v(if_p)", "v(if_n)")
 
 
 def switching_products(lo, rf):
@@ -108,10 +109,16 @@ PLANS = {
         length=25e-9,
         output=switching_products(LO, {}),
     ),
+    "lobuf": Plan(
+        start=10e-9,
+        length=10e-9,
+        output={"lo": LO, "lo_second": 2 * LO, "lo_third": 3 * LO,
+                "lo_fourth": 4 * LO, "lo_fifth": 5 * LO},
+        vectors=("v(xdut.lo_qp)", "v(xdut.lo_qn)"),
+    ),
 }
 
 PORT = ("v(port_p)", "v(port_n)")
-OUTPUT = ("v(if_p)", "v(if_n)")
 COHERENCE = 1e-6
 SAMPLES_PER_PERIOD = 16
 DRIFT_ORDER = 2
@@ -273,7 +280,7 @@ def fit_plan(record, plan):
     if plan.port:
         port = fit_tones(record["time"], differential(record, PORT),
                          plan.start, plan.length, plan.port)
-    output = fit_tones(record["time"], differential(record, OUTPUT),
+    output = fit_tones(record["time"], differential(record, plan.vectors),
                        plan.start, plan.length, plan.output)
     port = {name: tone.amplitude for name, tone in port.items()}
     output = {name: tone.amplitude for name, tone in output.items()}
@@ -321,11 +328,18 @@ def lo_leak_figures(record, plan, p_in_dbm):
     return {"lo_mv": output["lo"] * 1e3}
 
 
+def lobuf_figures(record, plan, p_in_dbm):
+    _, output = fit_plan(record, plan)
+    return {"lo_q_mv": output["lo"] * 1e3,
+            "lo_q_hd3_dbc": decibels(output["lo_third"], output["lo"])}
+
+
 FIGURES = {
     "convert": convert_figures,
     "twotone": twotone_figures,
     "iip2": iip2_figures,
     "lo_leak": lo_leak_figures,
+    "lobuf": lobuf_figures,
 }
 
 

@@ -248,6 +248,21 @@ def test_lo_leak_known(tmp_path):
     assert figures["lo_mv"] == pytest.approx(0.82, rel=1e-3)
 
 
+def test_lobuf_reads_the_quad_gates(tmp_path):
+    time = simulator_time(20e-9)
+    drive = cosine(time, 0.55, 2.4e9, 0.3) + cosine(time, 0.055, 7.2e9, 1.0)
+    columns = {"time": time,
+               "v(xdut.lo_qp)": 0.93 + drive / 2, "v(xdut.lo_qn)": 0.93 - drive / 2,
+               "v(if_p)": 0.3 + cosine(time, 0.2, 2.4e9), "v(if_n)": 0.3 + 0 * time}
+    path = tmp_path / "lobuf.txt"
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e",
+               header=" ".join(columns), comments=" ")
+
+    figures = tones.measure("lobuf", tones.read_record(path))
+    assert figures["lo_q_mv"] == pytest.approx(550.0, rel=1e-3)
+    assert figures["lo_q_hd3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
 # broken records
 
 @pytest.fixture(scope="module")
