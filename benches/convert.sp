@@ -1,7 +1,7 @@
 cavmix convert bench: one tone at 2.440 GHz, LO 0 dBm at 2.400 GHz
 .include spice/cavmix.spice
 .include benches/mixer.inc
-.param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0
+.param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0 supply_start=1
 
 .save v(port_p) v(port_n) v(if_p) v(if_n) v(vdd) i(vdd)
 + @n.xdut.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xgm.xm2.nsg13_lv_nmos[ids]

@@ -1,7 +1,7 @@
 cavmix headroom bench: the convert stimulus, with the margin of each device in the stack
 .include spice/cavmix.spice
 .include benches/mixer.inc
-.param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0
+.param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0 supply_start=1
 
 * margins are vds - vdss of each device, read over the record from 15 ns
 .save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.cs_p) v(xdut.cs_n)

@@ -1,7 +1,7 @@
 cavmix IIP2 bench: 2.440 and 2.450 GHz at -25 dBm each, LO 0 dBm at 2.400 GHz
 .include spice/cavmix.spice
 .include benches/mixer.inc
-.param rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.45g lo_amp=0.4472 rf_ac=0
+.param rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.45g lo_amp=0.4472 rf_ac=0 supply_start=1
 
 .save v(port_p) v(port_n) v(if_p) v(if_n)
 .tran 1p 130n 0 1p

@@ -2,12 +2,13 @@
 * Each tone source is the EMF of one side; -25 dBm available is 25.15 mV peak a side
 * and 0 dBm is 0.4472 V. The DC blocks belong to the bench.
 * signoff sets vdd for each corner, and each deck sets rf_amp, rf_low,
-* rf_high_amp, rf_high, lo_amp and rf_ac (the small-signal EMF a side).
+* rf_high_amp, rf_high, lo_amp, rf_ac (the small-signal EMF a side) and
+* supply_start (1 for a steady supply, 0 for a 10 ns ramp from zero).
 
 * supply and reference current
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {vdd * supply_start} 10n {vdd})
 vss vss 0 0
-ibias vdd ibias 100u
+ibias vdd ibias pwl(0 {100u * supply_start} 10n 100u)
 
 * RF: two tones a side, 50 ohm, DC block
 vrf_p rf_src_p rf_mid_p dc 0 ac {rf_ac} sin(0 {rf_amp} {rf_low} 0 0 0)

@@ -1,7 +1,7 @@
 cavmix input match bench: differential S11 from 2.3 to 2.5 GHz, LO held at balanced crossover
 .include spice/cavmix.spice
 .include benches/mixer.inc
-.param rf_amp=0 rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0 rf_ac=0.5
+.param rf_amp=0 rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0 rf_ac=0.5 supply_start=1
 
 * With 0.5 V a side of EMF into 100 ohm differential, S11 = 2 (v(port_p) - v(port_n)) - 1.
 .control

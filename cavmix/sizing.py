@@ -131,6 +131,7 @@ class Row:
     delivered_iip3: float = float("nan")
     delivered_loss: float = float("nan")
     delivered_robust: float = float("nan")
+    delivered_gain: float = float("nan")
 
     @property
     def fits(self):
@@ -189,6 +190,8 @@ def map_row(task):
                                                       capacitance, points)
     row.delivered_robust = _robust(gm_device, switch_device, current, delivered, capacitance, points,
                                    row.delivered_iip3)
+    pair = series.SwitchingPair(switch_device, current, delivered, capacitance, points=points)
+    row.delivered_gain = abs(series.cascade(gm, pair).fundamental[0])
 
     def total(amplitude):
         return evaluate(gm_device, switch_device, current, amplitude, capacitance, points)[0]
@@ -246,8 +249,9 @@ def choose(rows):
     The LO runs just below the optimum, so a row counts where the delivered amplitude lies between
     the lowest amplitude within 0.5 dB of the optimum and the optimum itself, and where the pair
     switches within the loss budget there. Rows within 0.5 dB of the best IIP3 at the delivered
-    amplitude (the worst over the current tolerance) are taken as equal, and among them the lowest
-    pair current wins, then the narrowest quad, to save supply and LO drive.
+    amplitude (the worst over the current tolerance) are taken as equal. Among them the highest
+    conversion transconductance wins, because gain and noise are the other half of the dynamic
+    range, and the power budget has room for it.
 
     When no row qualifies, the rows whose optimum lies above the delivered amplitude are used with
     the same ranking, and the report says so.
@@ -262,7 +266,7 @@ def choose(rows):
         raise RuntimeError("no width and current in the map has its LO optimum above the delivered amplitude")
     best = max(row.delivered_robust for row in usable)
     near = [row for row in usable if row.delivered_robust >= best - TIE_DB]
-    return min(near, key=lambda row: (round(row.current, 9), row.width)), honoured
+    return max(near, key=lambda row: (round(row.delivered_gain, 6), -row.width)), honoured
 
 
 # reports
@@ -451,7 +455,8 @@ def main(argv=None):
         f"from the {detail['other']}",
         f"  IIP3 with the transconductor series from the {detail['other']} {detail['other_gm']:.2f} dBm, "
         f"with both devices taken from their sweeps {detail['swept_both']:.2f} dBm",
-        f"  conversion against hard switching {detail['loss']:.2f} dB",
+        f"  conversion against hard switching {detail['loss']:.2f} dB, core transconductance "
+        f"{chosen.delivered_gain * 1e3:.2f} mS differential",
     ]
     matches = (abs(DESIGN.quad_width_um - width) < 1e-9 and abs(DESIGN.pair_current - current) < 1e-9
                and abs(DESIGN.lo_amplitude - delivered) < 1e-3)
@@ -480,6 +485,7 @@ def main(argv=None):
         (f"iip3_gm_{detail['other']}_at_delivered_dbm", f"{detail['other_gm']:.2f}"),
         ("iip3_swept_devices_at_delivered_dbm", f"{detail['swept_both']:.2f}"),
         ("switching_loss_at_delivered_db", f"{detail['loss']:.2f}"),
+        ("core_transconductance_ms", f"{chosen.delivered_gain * 1e3:.2f}"),
         ("design_point_matches", "1" if matches else "0"),
         ("run_seconds", f"{time.time() - started:.0f}"),
     ]

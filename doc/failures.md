@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while building cavmix, with its cause and the fix. Figures name the
+run that gave them.
+
+## Conversion gain limited by the load (RL = 375 ohm)
+
+The first load followed the budget: 375 ohm a side with 1.2 mA bleeders. In scratch runs of the
+core (transconductor, quad and load as transistors, bias and LO from ideal stand-ins, not kept)
+the gain at the quad outputs was only 6.5 to 7 dB at typical with 0.4 V peak differential of LO,
+which leaves nothing for the follower's 1.4 dB of loss against the 6 dB limit. The cause is that
+(2/pi) gm RL overstates a switching pair whose LO is small: the switches share the current for a
+large part of the period. The load was raised to 500 ohm and the bleeders to 1.4 mA (208 um), so
+the RL drop stays near 0.3 V, and the LO buffer aims at 0.5 to 0.6 V peak differential.
+
+## IM3 of the output network
+
+In the same scratch runs the transconductor alone, with its drains held, gave an IIP3 near +18
+dBm, and transconductor plus quad with the outputs held at DC gave +6.7 dBm, but the whole core
+with a 500 ohm load gave about +1 dBm. The output swing moves the conducting switch towards
+triode at the LO peaks, so the quad's drain voltage carries the distortion. More bleeder current
+(a higher output common mode) raised the IIP3 to about +5 dBm at 8.6 dB of gain, and filter
+capacitors from each output to vdd added about 0.5 dB. The two-tone figures of the first cut at
+each corner are in the results table of the README.
+
+## Tone extractor: IF harmonics leaking through the drift terms
+
+The first tone plan of the two-tone record listed the fundamentals, the IM3 bins and the strong
+products near the LO only. On a transistor record the 20 MHz IM3 read 0.8 mV where three steady
+windows of the same record gave 0.21 to 0.29 mV. The constant, ramp and square drift terms are
+not orthogonal to the record's harmonics, so each unlisted IF harmonic (100 to 180 MHz) passed
+part of itself into the one-cycle bin. Fitting a cubic drift term made it worse (9 to 15 mV).
+The fix lists every multiple of the tone spacing up to 200 MHz in the plan and keeps the square
+term. A grid up to 300 MHz or more made the drift terms nearly collinear with the grid and
+moved a synthetic -60 dBc IM3 by 0.2 dB, so 200 MHz was kept. The test
+`test_if_harmonics_stay_out_of_im3` holds the case: the bare plan reads that IM3 at -19.7 dBc.
+
+## Two ports on one net in xschem
+
+The transconductor's replica first took ib_rep straight onto ct. xschem writes one net for two
+ports that share a label, so the subcircuit lost a port and the top level shorted the bias
+mirror onto the RF centre tap. A 216 ohm rppd (R3) now joins ib_rep to ct; in series with a
+current source it costs 54 mV of mirror headroom and adds no pole.
+
+## rppd body left on sub!
+
+The kit's rppd symbol writes its body terminal to a global `sub!` when no body is given, which
+ngspice does not join to vss. Every rppd in the leaves names body=vss, and the netlister stops
+with an error if `sub!` is left in a netlist.
