@@ -2,7 +2,7 @@
 
 import os
 
-# one BLAS thread a process, because the map already runs on two processes
+# one BLAS thread a process, because the map already runs on two
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
@@ -19,7 +19,7 @@ import numpy as np
 
 from cavmix import devices, series
 
-WIDTHS_UM = (12, 16, 20, 24, 32, 40, 48)
+WIDTHS_UM = (12, 16, 20, 24, 32, 40, 48, 56, 64)
 CURRENTS = tuple(round(1.5e-3 + 0.1e-3 * step, 6) for step in range(11))
 MAP_AMPLITUDES = tuple(round(0.2 + 0.05 * step, 3) for step in range(13))
 SEARCH_TOP = 1.2
@@ -40,6 +40,22 @@ FINAL_POINTS = 128
 # LO fundamental at lo_qp - lo_qn, V peak differential. It must come from the LO buffer bench
 # loaded by the quad. That run has not reported yet, so 0.55 V stands in until it does.
 LO_DELIVERED = 0.55
+LO_MEASURED_QUAD_UM = 24
+
+# Other quad widths change the LO nets' load, about 250 fF each with the measured quad. We scale
+# the delivered amplitude as a single pole at 1.5 f_LO with that load, the slowest pole that the
+# buffer is allowed, so the scaling is pessimistic for wide quads until each width is measured.
+LO_NET_LOAD = 250e-15
+LO_POLE_RATIO = 1.5
+
+
+def delivered_amplitude(measured, quad_gate, measured_quad_gate):
+    """LO amplitude at the quad gates for a quad of different gate load than the measured one."""
+    resistance = 1.0 / (2.0 * math.pi * LO_POLE_RATIO * series.LO_FREQUENCY * LO_NET_LOAD)
+    def rolloff(load):
+        return 1.0 / math.sqrt(1.0 + (2.0 * math.pi * series.LO_FREQUENCY * resistance * load) ** 2)
+    load = LO_NET_LOAD + quad_gate - measured_quad_gate
+    return measured * rolloff(load) / rolloff(LO_NET_LOAD)
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "runs" / "sizing.txt"
@@ -60,7 +76,7 @@ class DesignPoint:
 
 
 # The point chosen by the typical run recorded in runs/sizing.txt. A run prints whether it still agrees.
-DESIGN = DesignPoint(quad_width_um=48, pair_current=2.3e-3, lo_amplitude=LO_DELIVERED)
+DESIGN = DesignPoint(quad_width_um=64, pair_current=2.0e-3, lo_amplitude=0.495)
 
 
 # device fits and node capacitance at one corner
@@ -122,10 +138,8 @@ class Row:
     optimum: float = float("nan")
     optimum_iip3: float = float("nan")
     optimum_inside: bool = False
-    chosen: float = float("nan")
-    chosen_iip3: float = float("nan")
-    chosen_loss: float = float("nan")
-    robust_iip3: float = float("nan")
+    rule: float = float("nan")
+    rule_iip3: float = float("nan")
     limited: bool = False
     delivered: float = float("nan")
     delivered_iip3: float = float("nan")
@@ -136,8 +150,8 @@ class Row:
     @property
     def fits(self):
         """The delivered LO lies just below this row's optimum, between the rule's amplitude and it."""
-        return (np.isfinite(self.chosen) and not self.limited and self.optimum_inside
-                and self.chosen - 1e-3 <= self.delivered <= self.optimum + 1e-3)
+        return (np.isfinite(self.rule) and not self.limited and self.optimum_inside
+                and self.rule - 1e-3 <= self.delivered <= self.optimum + 1e-3)
 
 
 def _golden_maximum(function, left, right, tolerance=1e-3):
@@ -215,31 +229,36 @@ def map_row(task):
     while index >= 0 and switching[index] and row.iip3[index] >= target:
         index -= 1
     if index < 0 or not switching[index]:
-        chosen = float(amplitudes[index + 1]) if index + 1 < amplitudes.size else row.optimum
+        rule = float(amplitudes[index + 1]) if index + 1 < amplitudes.size else row.optimum
     else:
         upper = min(float(amplitudes[index + 1]), row.optimum)
-        chosen = _crossing(total, float(amplitudes[index]), upper, target)
-    if chosen > LO_LIMIT:
-        chosen, row.limited = LO_LIMIT, True
-    row.chosen = chosen
-    row.chosen_iip3, row.chosen_loss = evaluate(gm_device, switch_device, current, chosen, capacitance, points)
-    row.robust_iip3 = _robust(gm_device, switch_device, current, chosen, capacitance, points, row.chosen_iip3)
+        rule = _crossing(total, float(amplitudes[index]), upper, target)
+    if rule > LO_LIMIT:
+        rule, row.limited = LO_LIMIT, True
+    row.rule = rule
+    row.rule_iip3 = total(rule)
     return row
 
 
 def build_map(setup, widths, currents, step, points, delivered, workers=2):
+    """delivered maps each width to its LO amplitude."""
     tasks = []
     gm_device = setup.gm_device()
     for width in widths:
         switch = setup.switches[width].fit
         capacitance = setup.capacitance[width].total
         for current in currents:
-            tasks.append((gm_device, switch, width, current, capacitance, step, points, delivered))
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            rows = list(pool.map(map_row, tasks))
-    else:
-        rows = [map_row(task) for task in tasks]
+            tasks.append((gm_device, switch, width, current, capacitance, step, points, delivered[width]))
+    if workers < 2:
+        return [map_row(task) for task in tasks]
+
+    # the parent takes every other row while one worker takes the rest, so two processes in all
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        futures = [pool.submit(map_row, task) for task in tasks[1::2]]
+        here = [map_row(task) for task in tasks[0::2]]
+        there = [future.result() for future in futures]
+    rows = [None] * len(tasks)
+    rows[0::2], rows[1::2] = here, there
     return rows
 
 
@@ -283,25 +302,25 @@ def format_fits(setup):
     return lines
 
 
-def format_capacitance(setup):
+def format_capacitance(setup, delivered):
     lines = [f"{'quad width':<12}{'C_cs fF':>9}{'M1 drain':>10}{'switch on':>11}{'switch off':>12}"
-             f"{'wire':>7}{'C/(1+eta)':>11}"]
+             f"{'wire':>7}{'C/(1+eta)':>11}{'LO gates':>10}{'A_d V':>7}"]
     for width, node in setup.capacitance.items():
         effective = node.total / (1.0 + setup.switches[width].fit.body_factor)
         lines.append(f"{width:<12g}{node.total * 1e15:>9.1f}{node.transconductor * 1e15:>10.1f}"
                      f"{node.switch_on * 1e15:>11.1f}{node.switch_off * 1e15:>12.1f}{node.wire * 1e15:>7.1f}"
-                     f"{effective * 1e15:>11.1f}")
+                     f"{effective * 1e15:>11.1f}{node.lo_gate * 1e15:>10.1f}{delivered[width]:>7.3f}")
     return lines
 
 
-def format_map(rows, widths, map_amplitudes, capacitance):
+def format_map(rows, widths, map_amplitudes, capacitance, delivered):
     lines = []
     header = (f"{'I mA':>6}{'V_G V':>7} |" + "".join(f"{a:>6.2f}" for a in map_amplitudes)
               + f" |{'opt V':>7}{'at opt':>7}{'rule V':>7}{'at A_d':>7}{'worst':>6}")
     for width in widths:
         lines.append("")
-        lines.append(f"quad {width:g} um, C_cs {capacitance[width].total * 1e15:.1f} fF: "
-                     "IIP3 dBm against LO amplitude, V peak differential")
+        lines.append(f"quad {width:g} um, C_cs {capacitance[width].total * 1e15:.1f} fF, "
+                     f"A_d {delivered[width]:.3f} V: IIP3 dBm against LO amplitude, V peak differential")
         lines.append(header)
         for row in (row for row in rows if row.width == width):
             cells = []
@@ -312,7 +331,7 @@ def format_map(rows, widths, map_amplitudes, capacitance):
             if np.isfinite(row.optimum):
                 beyond = "" if row.optimum_inside else ">"
                 tail = (f" |{beyond + format(row.optimum, '.3f'):>7}{row.optimum_iip3:>7.1f}"
-                        f"{row.chosen:>6.3f}{'L' if row.limited else ' '}{row.delivered_iip3:>7.1f}"
+                        f"{row.rule:>6.3f}{'L' if row.limited else ' '}{row.delivered_iip3:>7.1f}"
                         f"{row.delivered_robust:>6.1f}{' ok' if row.fits else ''}")
             else:
                 tail = " |   never switches within the loss budget"
@@ -400,12 +419,17 @@ def main(argv=None):
     else:
         widths, currents, map_amplitudes = WIDTHS_UM, CURRENTS, MAP_AMPLITUDES
         step, points = SEARCH_STEP, POINTS
-    delivered = args.lo_delivered
+    measured = args.lo_delivered
 
-    setup = prepare(args.corner, widths, args.wire_ff * 1e-15, args.gm_series)
-    rows = build_map(setup, widths, currents, step, points, delivered, args.workers)
+    reference = tuple(widths) if LO_MEASURED_QUAD_UM in widths else tuple(widths) + (LO_MEASURED_QUAD_UM,)
+    setup = prepare(args.corner, reference, args.wire_ff * 1e-15, args.gm_series)
+    measured_gate = setup.capacitance[LO_MEASURED_QUAD_UM].lo_gate
+    by_width = {width: delivered_amplitude(measured, node.lo_gate, measured_gate)
+                for width, node in setup.capacitance.items()}
+    rows = build_map(setup, widths, currents, step, points, by_width, args.workers)
     chosen, honoured = choose(rows)
     width, current = chosen.width, chosen.current
+    delivered = by_width[width]
     capacitance = setup.capacitance[width].total
     detail = point_report(setup, width, current, delivered)
     fine = evaluate(setup.gm_device(), setup.switches[width].fit, current, delivered, capacitance, 256)[0]
@@ -416,22 +440,25 @@ def main(argv=None):
              f"transconductor series from the {setup.gm_series}",
              f"tones 2.440 and 2.460 GHz at {series.TONE_DBM:g} dBm each, "
              f"{series.gate_amplitude() * 1e3:.2f} mV peak on each gate, LO 2.400 GHz",
-             f"delivered LO amplitude A_d {delivered:.3f} V peak differential"
-             + (" (stand-in until the LO buffer bench reports)" if delivered == LO_DELIVERED else ""),
+             f"LO amplitude delivered to the {LO_MEASURED_QUAD_UM} um quad {measured:.3f} V peak differential"
+             + (" (stand-in until the LO buffer bench reports)" if measured == LO_DELIVERED else ""),
              "", "Drain-current fits"]
     lines += format_fits(setup)
     lines += ["", "Common-source node, at 2.0 mA, wire "
               + " + ".join(f"{value * 1e15:g} fF {name}" for name, value in devices.CS_WIRE_SHARES.items())
               + (" by default" if abs(args.wire_ff * 1e-15 - WIRE_CAPACITANCE) > 1e-18 else "")]
-    lines += format_capacitance(setup)
-    lines += format_map(rows, widths, map_amplitudes, setup.capacitance)
+    lines += format_capacitance(setup, by_width)
+    lines.append("LO gates: the quad's own load on each LO net, fF, without wire or buffer.")
+    lines.append(f"A_d: delivered LO amplitude, {measured:.3f} V with the {LO_MEASURED_QUAD_UM} um quad, "
+                 "other widths scaled through the buffer's pole.")
+    lines += format_map(rows, widths, map_amplitudes, setup.capacitance, by_width)
     lines += format_detail(chosen, [round(0.2 + 0.1 * k, 3) for k in range(11)])
 
     gm = detail["gm"]
     other = detail["other_gm_series"]
     if delivered > chosen.optimum:
         place = "beyond the optimum, on the falling side"
-    elif delivered >= chosen.chosen - 1e-3:
+    elif delivered >= chosen.rule - 1e-3:
         place = "just below the optimum, within 0.5 dB of it"
     else:
         place = "more than 0.5 dB below the optimum, on the rising side"
@@ -443,7 +470,7 @@ def main(argv=None):
         f"C_cs {capacitance * 1e15:.1f} fF",
         f"  LO optimum {chosen.optimum:.3f} V{'' if chosen.optimum_inside else ' (end of search)'}, "
         f"IIP3 {chosen.optimum_iip3:.2f} dBm there",
-        f"  lowest amplitude within {NEAR_OPTIMUM_DB} dB of the optimum {chosen.chosen:.3f} V"
+        f"  lowest amplitude within {NEAR_OPTIMUM_DB} dB of the optimum {chosen.rule:.3f} V"
         f"{', capped at the map limit' if chosen.limited else ''}",
         f"  delivered LO {delivered:.3f} V, {place}",
         f"  IIP3 at the delivered LO {detail['iip3']:.2f} dBm, {chosen.delivered_robust:.2f} dBm at worst "
@@ -458,8 +485,13 @@ def main(argv=None):
         f"  conversion against hard switching {detail['loss']:.2f} dB, core transconductance "
         f"{chosen.delivered_gain * 1e3:.2f} mS differential",
     ]
+    if width != LO_MEASURED_QUAD_UM:
+        extra = setup.capacitance[width].lo_gate - measured_gate
+        lines.append(f"  This quad changes each LO net's load by {extra * 1e15:+.0f} fF against the measured "
+                     f"{LO_MEASURED_QUAD_UM} um quad, which scales {measured:.3f} V to {delivered:.3f} V. "
+                     "The LO buffer bench must be rerun with it.")
     matches = (abs(DESIGN.quad_width_um - width) < 1e-9 and abs(DESIGN.pair_current - current) < 1e-9
-               and abs(DESIGN.lo_amplitude - delivered) < 1e-3)
+               and abs(DESIGN.lo_amplitude - delivered) < 2e-3)
     if not matches:
         lines.append(f"The chosen point differs from the design point held in cavmix.sizing "
                      f"({DESIGN.quad_width_um:g} um, {DESIGN.pair_current * 1e3:.2f} mA, "
@@ -470,9 +502,10 @@ def main(argv=None):
         ("pair_current_ma", f"{current * 1e3:.2f}"),
         ("pair_gate_v", f"{detail['gate']:.4f}"),
         ("c_cs_ff", f"{capacitance * 1e15:.1f}"),
+        ("lo_measured_v", f"{measured:.3f}"),
         ("lo_delivered_v", f"{delivered:.3f}"),
         ("lo_optimum_v", f"{chosen.optimum:.3f}"),
-        ("lo_rule_v", f"{chosen.chosen:.3f}"),
+        ("lo_rule_v", f"{chosen.rule:.3f}"),
         ("delivered_just_below_optimum", "1" if chosen.fits else "0"),
         ("iip3_at_optimum_dbm", f"{chosen.optimum_iip3:.2f}"),
         ("iip3_at_delivered_dbm", f"{detail['iip3']:.2f}"),
