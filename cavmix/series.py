@@ -1,36 +1,5 @@
-"""Time-varying power and Volterra series of the switching pair, cascaded with the transconductor.
-
-The method follows M. T. Terrovitis and R. G. Meyer, "Intermodulation distortion in
-current-commutating CMOS mixers," IEEE Journal of Solid-State Circuits, vol. 35, no. 10,
-Oct. 2000 (sections III and IV). The equations below are derived again here, in our own signs.
-
-One switching pair carries the tail current I_T + i from its transconductor. Its gates sit at
-v_q + c(t) and v_q - c(t), with c(t) = (A/2) cos(w_LO t) and A the peak differential LO
-amplitude. We solve for u = v_q - v_cs, so that the switches see V_GS = u + c and u - c, and
-
-    C u' = I_T + i - I(u + c) - I(u - c).
-
-With i = 0 this gives the periodic operating point u0(t). A small i moves u by e, and
-
-    C e' + G e + Q2 e^2 + Q3 e^3 = i,    G = sum I',  Q2 = sum I''/2,  Q3 = sum I'''/6,
-
-while the differential output current moves by P1 e + P2 e^2 + P3 e^3, with P_k the same sums
-taken with the sign of each switch. For i = exp(jwt) the Volterra kernels e_k(t) exp(j sum w t)
-obey, order by order,
-
-    C (j W + d/dt) e1 + G e1 = 1
-    C (j W + d/dt) e2 + G e2 = -Q2 e1a e1b
-    C (j W + d/dt) e3 + G e3 = -2 Q2 {e1a e2bc} - Q3 e1a e1b e1c
-
-where W is the sum of the tone frequencies and {} is the mean over the three choices of the
-singled-out tone. The output kernels are y1 = P1 e1, y2 = P1 e2 + P2 e1a e1b and
-y3 = P1 e3 + 2 P2 {e1a e2bc} + P3 e1a e1b e1c. Only then is the Fourier term that moves
-w to w - w_LO taken from each y. C = 0 gives the low-frequency power series, whose
-coefficients are y_k at every phase.
-
-The body effect enters as a threshold shift: with gmb/gm = eta the switches see u(1 + eta), and
-the node equation is the same with C replaced by C / (1 + eta).
-"""
+"""Switching-pair distortion after Terrovitis and Meyer, "Intermodulation distortion in
+current-commutating CMOS mixers" (IEEE JSSC, 2000), with the signs derived again here."""
 
 import math
 from dataclasses import dataclass
@@ -130,7 +99,35 @@ def differentiation_matrix(points, period):
 
 
 class SwitchingPair:
-    """Periodic steady state and Volterra kernels of one switching pair with C_cs."""
+    """Periodic steady state and Volterra kernels of one switching pair with C_cs.
+
+    One switching pair carries the tail current I_T + i from its transconductor. Its gates sit at
+    v_q + c(t) and v_q - c(t), with c(t) = (A/2) cos(w_LO t) and A the peak differential LO
+    amplitude. We solve for u = v_q - v_cs, so that the switches see V_GS = u + c and u - c, and
+
+        C u' = I_T + i - I(u + c) - I(u - c).
+
+    With i = 0 this gives the periodic operating point u0(t). A small i moves u by e, and
+
+        C e' + G e + Q2 e^2 + Q3 e^3 = i,    G = sum I',  Q2 = sum I''/2,  Q3 = sum I'''/6,
+
+    while the differential output current moves by P1 e + P2 e^2 + P3 e^3, with P_k the same sums
+    taken with the sign of each switch. For i = exp(jwt) the Volterra kernels e_k(t) exp(j sum w t)
+    obey, order by order,
+
+        C (j W + d/dt) e1 + G e1 = 1
+        C (j W + d/dt) e2 + G e2 = -Q2 e1a e1b
+        C (j W + d/dt) e3 + G e3 = -2 Q2 {e1a e2bc} - Q3 e1a e1b e1c
+
+    where W is the sum of the tone frequencies and {} is the mean over the three choices of the
+    singled-out tone. The output kernels are y1 = P1 e1, y2 = P1 e2 + P2 e1a e1b and
+    y3 = P1 e3 + 2 P2 {e1a e2bc} + P3 e1a e1b e1c. Only then is the Fourier term that moves
+    w to w - w_LO taken from each y. C = 0 gives the low-frequency power series, whose
+    coefficients are y_k at every phase.
+
+    The body effect enters as a threshold shift: with gmb/gm = eta the switches see u(1 + eta), and
+    the node equation is the same with C replaced by C / (1 + eta).
+    """
 
     def __init__(self, device, tail, amplitude, capacitance=0.0, lo_frequency=LO_FREQUENCY,
                  points=128, body_factor=None):

@@ -1,7 +1,12 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
+
+# one BLAS thread, as in the sizing run, because the small solves gain nothing from more
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
 import numpy as np
 import pytest

@@ -15,7 +15,7 @@ T {PMOS mirror, 8 um x 1 um fingers at 6.25 uA each.
 MP1, 40 fingers: 250 uA into ib_rep. It stays saturated
 with 0.29 V across it at slow_cold, where ct is highest.
 MP2 to MP5, 8 fingers: 50 uA into each leg.} 400 -820 0 0 0.22 0.22 {}
-T {MPR: 1:13 replica of a 208 um bleeder, 108 uA.
+T {MPR: 1:13 replica of a 416 um bleeder, 108 uA.
 R2 (about 3.1 kohm) drops 0.34 V between drain and gate,
 so its VDS is near the bleeder's 0.3 V instead of a full VSG.} 400 -400 0 0 0.22 0.22 {}
 T {MLO: the LO tail's unit, 50 uA.
@@ -23,7 +23,7 @@ MIF: 1:10 of each IF sink, 50 uA.} 800 -400 0 0 0.22 0.22 {}
 T {MFR: 1:10 follower replica. MSB is narrow and runs in
 triode with its gate at vifb. It puts ifx, and so the
 follower outputs, about 0.15 V above the sink VDSAT.} 1250 -400 0 0 0.22 0.22 {}
-T {MQR: one quad device at crossover density, 1:20.
+T {MQR: one 64 um quad device at crossover density, 1:20.
 MGB is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus 80 mV.} 1600 -400 0 0 0.22 0.22 {}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1470 -630 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pref}
 C {devices/lab_pin.sym} 1470 -570 0 1 {name=l49 lab=vgq}
 C {devices/lab_pin.sym} 1470 -600 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -290 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 430 -260 0 0 {name=l52 lab=vbp}
 C {devices/lab_pin.sym} 470 -230 0 1 {name=l53 lab=bpdrain}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1270 -170 0 1 {name=l69 lab=ifx}
 C {devices/lab_pin.sym} 1230 -140 0 0 {name=l70 lab=vifb}
 C {devices/lab_pin.sym} 1270 -110 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1270 -140 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -290 0 1 {name=l73 lab=vgq}
 C {devices/lab_pin.sym} 1630 -260 0 0 {name=l74 lab=vgq}
 C {devices/lab_pin.sym} 1670 -230 0 1 {name=l75 lab=gqx}

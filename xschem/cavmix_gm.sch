@@ -12,7 +12,7 @@ T {M1, M2: 64 um x 0.13 um, 32 fingers of 2 um.
 where the third derivative of Id crosses zero.
 Sources on vss, no degeneration.} 0 -820 0 0 0.22 0.22 {}
 T {Replica stack, 1:8. MR1 is M1 cut to 4 fingers, MR2 one
-conducting quad pair (2 x 24 um) cut to 3 fingers of the
+conducting quad pair (2 x 64 um) cut to 8 fingers of the
 same 2 um. The diode is taken from the top drain, so MR1's
 drain sits where the pair's drains sit at LO crossover.} 600 -820 0 0 0.22 0.22 {}
 T {R3, about 200 ohm: keeps the bias block's mirror drain and its wire
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 300 -630 0 1 {name=l9 lab=cs_n}
 C {devices/lab_pin.sym} 260 -600 0 0 {name=l10 lab=rf_n}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 300 -600 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -560 0 0 {name=MR2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -560 0 0 {name=MR2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -590 0 1 {name=l13 lab=ct}
 C {devices/lab_pin.sym} 660 -560 0 0 {name=l14 lab=vgq}
 C {devices/lab_pin.sym} 700 -530 0 1 {name=l15 lab=rep_mid}

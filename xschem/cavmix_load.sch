@@ -8,10 +8,12 @@ T {Mixer load: rppd RL with PMOS bleeders} 0 -800 0 0 0.5 0.5 {}
 T {RL = 500 ohm a side: 4 um wide (17.5 ohm of contact),
 7.4 um long (480 ohm of body). Carries the 0.6 mA
 that the bleeders leave, so the drop is 0.3 V.} -300 -720 0 0 0.22 0.22 {}
-T {Bleeders: 208 um x 0.5 um, 52 fingers of 4 um, 1.4 mA each.
-Vsg near 0.68 V at tt, so VDSAT stays under the 0.3 V that
-RL leaves. L = 0.5 um keeps their output resistance well
-above RL. Gate from the 1:13 replica leg in the bias block.} 300 -720 0 0 0.22 0.22 {}
+T {Bleeders: 416 um x 0.5 um, 104 fingers of 4 um, 1.4 mA each.
+Twice the width that the current needs, so VDSAT is well under
+the 0.3 V that RL leaves: at 208 um they sat at the edge of
+saturation and cost 1.5 dB of gain and 1 dB of IIP3. L = 0.5 um
+keeps their output resistance well above RL. Gate from the 1:13
+replica leg in the bias block.} 300 -720 0 0 0.22 0.22 {}
 T {IF filter: 16 x 16 um cap_cmim across the outputs, about 0.4 pF.
 With 500 ohm a side the differential pole is near 400 MHz,
 0.2 dB down at 80 MHz and 15 dB down at the LO.} 300 -260 0 0 0.22 0.22 {}
@@ -26,12 +28,12 @@ C {devices/lab_pin.sym} -200 -470 0 0 {name=l2 lab=out_p}
 C {sg13g2_pr/rppd.sym} -80 -500 0 0 {name=R2 w=4e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -80 -530 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -80 -470 0 1 {name=l4 lab=out_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M1 l=0.5u w=208u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M1 l=0.5u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=out_p}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M2 l=0.5u w=208u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M2 l=0.5u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=l11 lab=out_n}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {Switching quad} 0 -720 0 0 0.5 0.5 {}
 T {Drawn in common centroid as D A B B A D, where A is the pair fed from cs_p.} 0 -670 0 0 0.25 0.25 {}
-T {24 um x 0.13 um, 12 fingers of 2 um.
-From the IIP3 map of the sizing run: wide enough to switch
-fully on 0.4 V of LO, narrow enough that C_cs
-keeps the LO optimum above that amplitude.} 0 -200 0 0 0.22 0.22 {}
+T {64 um x 0.13 um, 32 fingers of 2 um.
+The sizing run's choice at 2.0 mA: its LO optimum (0.61 V)
+sits just above the 0.5 V that the buffer delivers. In the
+two-tone runs 64 um also gave 1 to 2 dB more IIP3 than 24 um.} 0 -200 0 0 0.22 0.22 {}
 T {End dummies, one finger each, shorted to vss,
 so that both outer switches see a neighbour.} 840 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -240 -560 0 0 {name=p1 lab=cs_p}
@@ -19,22 +19,22 @@ C {devices/iopin.sym} -240 -440 0 0 {name=p4 lab=lo_qn}
 C {devices/iopin.sym} -240 -400 0 0 {name=p5 lab=out_p}
 C {devices/iopin.sym} -240 -360 0 0 {name=p6 lab=out_n}
 C {devices/iopin.sym} -240 -320 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=M1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 -430 0 1 {name=l1 lab=out_p}
 C {devices/lab_pin.sym} 60 -400 0 0 {name=l2 lab=lo_qp}
 C {devices/lab_pin.sym} 100 -370 0 1 {name=l3 lab=cs_p}
 C {devices/lab_pin.sym} 100 -400 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -400 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -400 0 0 {name=M2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l5 lab=out_n}
 C {devices/lab_pin.sym} 260 -400 0 0 {name=l6 lab=lo_qn}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l7 lab=cs_p}
 C {devices/lab_pin.sym} 300 -400 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -400 0 0 {name=M3 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -400 0 0 {name=M3 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 1 {name=l9 lab=out_n}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l10 lab=lo_qp}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l11 lab=cs_n}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -400 0 0 {name=M4 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -400 0 0 {name=M4 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -430 0 1 {name=l13 lab=out_p}
 C {devices/lab_pin.sym} 660 -400 0 0 {name=l14 lab=lo_qn}
 C {devices/lab_pin.sym} 700 -370 0 1 {name=l15 lab=cs_n}
