@@ -15,6 +15,9 @@ cavmix headroom bench: the convert stimulus, with the margin of each device in t
 + @n.xdut.xload.xm1.nsg13_lv_pmos[vds] @n.xdut.xload.xm1.nsg13_lv_pmos[vdss]
 + @n.xdut.xload.xm2.nsg13_lv_pmos[vds] @n.xdut.xload.xm2.nsg13_lv_pmos[vdss]
 + @n.xdut.xload.xm1.nsg13_lv_pmos[ids] @n.xdut.xload.xm2.nsg13_lv_pmos[ids]
++ @n.xdut.xifbuf.xm3.nsg13_lv_nmos[vds] @n.xdut.xifbuf.xm3.nsg13_lv_nmos[vdss]
++ @n.xdut.xifbuf.xm4.nsg13_lv_nmos[vds] @n.xdut.xifbuf.xm4.nsg13_lv_nmos[vdss]
++ @n.xdut.xlobuf.xm3.nsg13_lv_nmos[vds] @n.xdut.xlobuf.xm3.nsg13_lv_nmos[vdss]
 .tran 1p 40n 0 1p
 
 .control
@@ -50,6 +53,14 @@ meas tran bleed_p_min min bleed_p from=15n to=40n
 meas tran bleed_n_min min bleed_n from=15n to=40n
 meas tran bleed_p_a avg @n.xdut.xload.xm1.nsg13_lv_pmos[ids] from=15n to=40n
 
+* IF sinks at the IF trough, LO buffer tail at the LO crossing
+let sink_p = @n.xdut.xifbuf.xm3.nsg13_lv_nmos[vds] - @n.xdut.xifbuf.xm3.nsg13_lv_nmos[vdss]
+let sink_n = @n.xdut.xifbuf.xm4.nsg13_lv_nmos[vds] - @n.xdut.xifbuf.xm4.nsg13_lv_nmos[vdss]
+let tail = @n.xdut.xlobuf.xm3.nsg13_lv_nmos[vds] - @n.xdut.xlobuf.xm3.nsg13_lv_nmos[vdss]
+meas tran sink_p_min min sink_p from=15n to=40n
+meas tran sink_n_min min sink_n from=15n to=40n
+meas tran tail_min min tail from=15n to=40n
+
 let cs_margin_v = min(cs_p_min, cs_n_min)
 let pair_ma = 0.5e3 * (pair_p_a + pair_n_a)
 let pair_error_pct = 100 * (pair_ma / 2.0 - 1)
@@ -57,6 +68,8 @@ let quad_margin_v = min(min(quad_1_min, quad_2_min), min(quad_3_min, quad_4_min)
 let rl_drop_v = max(rl_drop_p, rl_drop_n)
 let bleeder_margin_v = min(bleed_p_min, bleed_n_min)
 let bleeder_ma = bleed_p_a * 1e3
+let sink_margin_v = min(sink_p_min, sink_n_min)
+let lo_tail_margin_v = tail_min
 echo "cs_margin_v = $&cs_margin_v"
 echo "cs_v = $&cs_avg"
 echo "pair_ma = $&pair_ma"
@@ -65,5 +78,7 @@ echo "quad_margin_v = $&quad_margin_v"
 echo "rl_drop_v = $&rl_drop_v"
 echo "bleeder_margin_v = $&bleeder_margin_v"
 echo "bleeder_ma = $&bleeder_ma"
+echo "sink_margin_v = $&sink_margin_v"
+echo "lo_tail_margin_v = $&lo_tail_margin_v"
 .endc
 .end

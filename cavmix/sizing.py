@@ -37,10 +37,10 @@ POINTS = 96
 QUICK_POINTS = 64
 FINAL_POINTS = 128
 
-# LO fundamental at lo_qp - lo_qn, V peak differential. It must come from the LO buffer bench
-# loaded by the quad. That run has not reported yet, so 0.55 V stands in until it does.
-LO_DELIVERED = 0.55
-LO_MEASURED_QUAD_UM = 24
+# LO fundamental at lo_qp - lo_qn, V peak differential, from the lobuf bench at typical with the
+# 64 um quad as its load (signoff sim signoff/cavmix.toml lobuf --corner typical: lo_q_mv = 437.94).
+LO_DELIVERED = 0.438
+LO_MEASURED_QUAD_UM = 64
 
 # Other quad widths change the LO nets' load, about 250 fF each with the measured quad. We scale
 # the delivered amplitude as a single pole at 1.5 f_LO with that load, the slowest pole that the
@@ -66,8 +66,9 @@ class DesignPoint:
     lo_amplitude: float
 
 
-# The point chosen by the typical run recorded in runs/sizing.txt. A run prints whether it still agrees.
-DESIGN = DesignPoint(quad_width_um=64, pair_current=2.0e-3, lo_amplitude=0.495)
+# The point that the schematics hold. The recorded typical run picks 1.6 mA at this width and LO;
+# the schematics keep 2.0 mA for gain, and a run prints whether the two agree.
+DESIGN = DesignPoint(quad_width_um=64, pair_current=2.0e-3, lo_amplitude=0.438)
 
 
 def delivered_amplitude(measured, quad_gate, measured_quad_gate):
@@ -443,7 +444,7 @@ def main(argv=None):
              f"tones 2.440 and 2.460 GHz at {series.TONE_DBM:g} dBm each, "
              f"{series.gate_amplitude() * 1e3:.2f} mV peak on each gate, LO 2.400 GHz",
              f"LO amplitude delivered to the {LO_MEASURED_QUAD_UM} um quad {measured:.3f} V peak differential"
-             + (" (stand-in until the LO buffer bench reports)" if measured == LO_DELIVERED else ""),
+             + (" (lobuf bench, typical)" if measured == LO_DELIVERED else " (given)"),
              "", "Drain-current fits"]
     lines += format_fits(setup)
     lines += ["", "Common-source node, at 2.0 mA, wire "
