@@ -47,3 +47,35 @@ current source it costs 54 mV of mirror headroom and adds no pole.
 The kit's rppd symbol writes its body terminal to a global `sub!` when no body is given, which
 ngspice does not join to vss. Every rppd in the leaves names body=vss, and the netlister stops
 with an error if `sub!` is left in a netlist.
+
+## IIP3 short of the limit in the first circuit
+
+The whole first circuit reads +1.18 dBm at typical and -0.09 dBm at slow_cold against the +2 dBm
+limit, while the sizing analysis predicts +10.3 dBm for the same transconductor, quad and LO.
+Diagnostic copies of the netlist (runs/iip3_attempts.md) show the cause: the analysis holds the
+quad's drains at a fixed voltage, and in the circuit the IF swing on out_p and out_n, the PMOS
+bleeders and the follower inputs add the IM3. With ideal loads and a higher output common mode
+the quad reaches +8.9 dBm, close to the prediction. Widening the quad to the analysis's 64 um
+and doubling the bleeder width gave 1.9 dB. The row stays pending; the next step is the output
+network.
+
+## LO drive lost with the wider quad
+
+The LO buffer was sized against the 24 um quad and delivered 0.49 V at typical and 0.42 V at
+slow_hot. The 64 um quad adds about 80 fF to each LO net, and the buffer now delivers 0.44 V at
+typical and 0.37 V at slow_hot, under the 0.4 V of the plan. The sizing run now takes the 0.44 V
+measured by the lobuf bench. The buffer is not resized yet, so the lo_drive row is pending.
+
+## Power-up slowed by the bench's DC blocks
+
+The first power-up runs showed ct rising at 1.3 V/us and still moving at 300 ns. The replica's
+250 uA was charging the bench's 100 pF DC blocks through the two 50 ohm match resistors, not
+the 3.5 pF of ct. The DC blocks are now 20 pF (3.3 ohm at 2.4 GHz, which leaves S11 below
+-26 dB), and ct settles within 1 % in about 200 ns with under 1 mV of overshoot at every corner.
+
+## Replicas left at the old quad size
+
+With the quad widened to 64 um the replica stack's MR2 and the vgq leg's MQR still copied the
+24 um switch, so the replicas no longer sat at the quad's current density. MR2 is now 1:8 of a
+64 um pair and MQR 1:20 of a 64 um switch. The headroom bench reads the pair current within
+1.2 to 9.3 % of 2.0 mA over the corners, inside the plan's 10 %.
