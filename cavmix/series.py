@@ -358,6 +358,22 @@ def mixer_iip3(gm, device, tail, lo_amplitude, capacitance, lo_frequency=LO_FREQ
     return cascade(gm, pair, parts=parts).iip3_dbm
 
 
+def golden_maximum(function, left, right, tolerance=1e-3):
+    golden = (math.sqrt(5.0) - 1.0) / 2.0
+    x1, x2 = right - golden * (right - left), left + golden * (right - left)
+    v1, v2 = function(x1), function(x2)
+    while right - left > tolerance:
+        if v1 > v2:
+            right, x2, v2 = x2, x1, v1
+            x1 = right - golden * (right - left)
+            v1 = function(x1)
+        else:
+            left, x1, v1 = x1, x2, v2
+            x2 = left + golden * (right - left)
+            v2 = function(x2)
+    return 0.5 * (left + right)
+
+
 def optimum_lo_amplitude(gm, device, tail, capacitance, low=0.2, high=0.8, points=128, tolerance=2e-3):
     """LO amplitude of highest IIP3, by a coarse scan then golden-section search."""
     def iip3(amplitude):
@@ -368,18 +384,5 @@ def optimum_lo_amplitude(gm, device, tail, capacitance, low=0.2, high=0.8, point
     best = int(np.argmax(values))
     if best in (0, grid.size - 1):
         return float(grid[best]), float(values[best]), False
-    left, right = grid[best - 1], grid[best + 1]
-    golden = (math.sqrt(5.0) - 1.0) / 2.0
-    x1, x2 = right - golden * (right - left), left + golden * (right - left)
-    v1, v2 = iip3(x1), iip3(x2)
-    while right - left > tolerance:
-        if v1 > v2:
-            right, x2, v2 = x2, x1, v1
-            x1 = right - golden * (right - left)
-            v1 = iip3(x1)
-        else:
-            left, x1, v1 = x1, x2, v2
-            x2 = left + golden * (right - left)
-            v2 = iip3(x2)
-    amplitude = 0.5 * (left + right)
+    amplitude = golden_maximum(iip3, grid[best - 1], grid[best + 1], tolerance)
     return float(amplitude), float(iip3(amplitude)), True

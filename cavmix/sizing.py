@@ -157,22 +157,6 @@ class Row:
                 and self.rule - 1e-3 <= self.delivered <= self.optimum + 1e-3)
 
 
-def _golden_maximum(function, left, right, tolerance=1e-3):
-    golden = (math.sqrt(5.0) - 1.0) / 2.0
-    x1, x2 = right - golden * (right - left), left + golden * (right - left)
-    v1, v2 = function(x1), function(x2)
-    while right - left > tolerance:
-        if v1 > v2:
-            right, x2, v2 = x2, x1, v1
-            x1 = right - golden * (right - left)
-            v1 = function(x1)
-        else:
-            left, x1, v1 = x1, x2, v2
-            x2 = left + golden * (right - left)
-            v2 = function(x2)
-    return 0.5 * (left + right)
-
-
 def _crossing(function, low, high, target, tolerance=1e-3):
     """Amplitude between low (below target) and high (above) where function meets target."""
     while high - low > tolerance:
@@ -221,7 +205,7 @@ def map_row(task):
     best = int(np.argmax(candidates))
     row.optimum_inside = 0 < best < amplitudes.size - 1 and switching[best - 1]
     if row.optimum_inside:
-        row.optimum = _golden_maximum(total, amplitudes[best - 1], amplitudes[best + 1])
+        row.optimum = series.golden_maximum(total, amplitudes[best - 1], amplitudes[best + 1])
     else:
         row.optimum = float(amplitudes[best])
     row.optimum_iip3 = total(row.optimum)
