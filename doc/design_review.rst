@@ -5,8 +5,8 @@ The plan of cavmix was reviewed before any design work, by reading and hand calc
 for three kinds of failure: ordinary operation at typical, limits and mode changes, and the
 budgets. Each finding below was checked against the kit's files and the plan's own numbers
 before the plan was changed. The last column names the test or run that now covers it, or says
-plainly that nothing covers it yet and why. Benches are named as in the sign-off configuration,
-and their figures at each corner are in the results table of the README.
+plainly that nothing covers it yet and why. Benches and rows are named as in the sign-off
+configuration, which prints every figure at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -24,31 +24,33 @@ and their figures at each corner are in the results table of the README.
        triode (gain near -1 dB) or the follower cut off.
      - The bleeder gate comes from a replica leg in the bias block, so bleeder and pair
        currents are ratios of one reference.
-     - headroom bench at every corner: ``rl_drop_v``, ``bleeder_margin_v``, ``pair_error_pct``.
+     - headroom bench at every corner: ``rl_drop_v``, and the rows ``bleeder_headroom``
+       (pending, 14 mV at slow_hot) and ``pair_current``.
    * - DR-2
      - high
      - A 400 ohm LO buffer load against 180 to 350 fF gave a pole at 1.1 to 2.2 GHz, so the
        quad saw 0.22 to 0.34 V of LO instead of the 0.4 V that the analysis assumed.
      - The LO buffer is sized against its real load, and the analysis takes the amplitude
        measured at the quad gates.
-     - lobuf bench at every corner (``lo_q_mv``, the whole mixer as load); the sizing run
-       takes its LO amplitude from that bench at typical.
+     - Row ``lo_drive`` on the lobuf bench at every corner (the whole mixer as load; pending,
+       374 mV at slow_hot). The sizing run takes its LO amplitude from that bench at typical.
    * - DR-3
      - high
      - With DC coupling the quad gates sat at 0.88 V at slow_cold where the stack needed
        0.97 V, so either the pair left saturation or the LO was capped near 0.22 V.
      - The LO is coupled through cap_cmim and the quad gates are biased from vgq, a wide-swing
        leg.
-     - headroom bench at every corner: ``cs_margin_v`` and ``quad_margin_v`` over the LO
-       period.
+     - headroom bench at every corner, rows ``pair_saturated`` and ``quad_headroom`` over the
+       LO period.
    * - DR-4
      - high
      - A diode replica at VDS = VGS ran the pair 5 to 40 % low against drains at 0.26 to
        0.47 V, and 7 % high while the LO switched.
      - A 1:8 replica of M1 under a 1:8 copy of a conducting quad pair, gate at vgq, with the
        diode taken from the top drain.
-     - convert bench prints ``pair_p_ma`` and ``pair_n_ma`` while the LO runs, and the
-       headroom bench ``pair_error_pct``, at every corner.
+     - convert bench prints ``pair_p_ma`` and ``pair_n_ma`` while the LO runs, and the row
+       ``pair_current`` holds the headroom bench's ``pair_error_pct`` within 10 % at every
+       corner.
    * - DR-5
      - high
      - Adding C_cs after the Fourier step gives a linear term only, so the predicted IM3 fell
@@ -62,7 +64,7 @@ and their figures at each corner are in the results table of the README.
      - The DC-coupled IF stack needed 1.12 V at slow_cold from 1.08 V.
      - Follower gates coupled through cap_cmim and biased from vifb, with current sinks kept;
        the extractor fits drift terms.
-     - headroom bench: sink margin at the IF trough. Extractor tests
+     - Row ``sink_headroom``: sink margin at the IF trough. Extractor tests
        ``test_settling_output_keeps_im3`` (a listed miss, see below) and
        ``test_if_harmonics_stay_out_of_im3``.
    * - DR-7
