@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup netlist sizing test signoff check iip2 clean
+.PHONY: all setup netlist sizing test signoff check iip2 lo_sweep clean
 
 all: netlist
 
@@ -38,6 +38,14 @@ iip2: netlist
 	signoff sim signoff/cavmix.toml iip2 --corner typical --samples 4 > build/iip2.txt 2>&1; \
 		status=$$?; { echo "# make iip2, $$(date -u +%Y-%m-%d), exit $$status"; cat build/iip2.txt; } > runs/iip2.txt; \
 		cat runs/iip2.txt; exit $$status
+
+# two-tone IIP3 and the delivered LO at four LO source levels, against the sizing run's optimum
+LO_LEVELS := 0.2,0.3,0.4472,0.8
+lo_sweep: netlist
+	{ echo "# make lo_sweep, $$(date -u +%Y-%m-%d): lo_amp is the LO source EMF a side, V peak"; \
+	  signoff sim signoff/cavmix.toml lobuf --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_lobuf; \
+	  signoff sim signoff/cavmix.toml twotone --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_twotone; \
+	} > build/lo_sweep.txt 2>&1; status=$$?; cp build/lo_sweep.txt runs/lo_sweep.txt; cat runs/lo_sweep.txt; exit $$status
 
 clean:
 	rm -rf build

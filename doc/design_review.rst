@@ -57,8 +57,12 @@ configuration, which prints every figure at each corner.
        monotonically with LO amplitude and the chosen point would be the largest allowed.
      - The series solves the common-source node with C_cs over one LO period, takes the kernels
        to third order, and takes the Fourier terms last.
-     - Test ``test_series.py`` (the zero-frequency limit equals the low-frequency series). The
-       two-tone run at three LO amplitudes against the predicted optimum is not run yet.
+     - Tests in ``test_series.py``: the zero-frequency and zero-capacitance limits equal the
+       low-frequency series. Recorded run ``make lo_sweep`` (runs/lo_sweep.txt): at 0.28, 0.37,
+       0.44 and 0.48 V of LO at the quad the transistors give +2.4, +1.2, +1.2 and +1.1 dBm,
+       where the sizing run predicts 6.4 to 11.2 dBm, rising to its optimum at 0.61 V. The
+       analysis holds the quad's drains, and the output network that it leaves out sets the
+       transistor IIP3 (runs/iip3_attempts.md), so the optimum is not confirmed.
    * - DR-6
      - high
      - The DC-coupled IF stack needed 1.12 V at slow_cold from 1.08 V.
