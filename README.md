@@ -72,7 +72,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 the state of this first cut.
 
 Other targets: `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
-and `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt.
+`make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
+and `make lo_sweep` runs the LO buffer and the two-tone bench at four LO source levels into
+runs/lo_sweep.txt.
 
 ## Layout of the repository
 
