@@ -79,3 +79,14 @@ With the quad widened to 64 um the replica stack's MR2 and the vgq leg's MQR sti
 24 um switch, so the replicas no longer sat at the quad's current density. MR2 is now 1:8 of a
 64 um pair and MQR 1:20 of a 64 um switch. The headroom bench reads the pair current within
 1.2 to 9.3 % of 2.0 mA over the corners, inside the plan's 10 %.
+
+## Supply power over the plan's budget
+
+The plan budgets 9.4 mW at typical. The convert bench reads 10.49 mW (`signoff run`,
+2026-12-24), inside the specification's 16 mW but 1.1 mW over the budget. An operating point of
+the typical convert deck with a 0 V source in each block's supply (a scratch copy of the deck,
+not kept) splits the 8.55 mA from vdd into 4.06 mA through the load (pair and replica), 2.76 mA
+in the LO buffer, 1.02 mA in the IF buffer and 0.61 mA in the bias. The LO buffer is 0.36 mA
+over its 2.4 mA, from the tail raised to hold the LO drive once the quad grew to 64 um, and the
+bias is 0.2 mA over its 0.4 mA, from the vbp, vgq and vifb replica legs at full current. Neither
+is fixed in the first cut; the bias legs can run scaled down when the blocks are polished.
