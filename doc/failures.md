@@ -85,10 +85,10 @@ With the quad widened to 64 um the replica stack's MR2 and the vgq leg's MQR sti
 The plan budgets 9.4 mW at typical. The convert bench reads 10.49 mW (`signoff run`,
 2026-12-24), inside the specification's 16 mW but 1.1 mW over the budget. An operating point of
 the typical convert deck with a 0 V source in each block's supply (a scratch copy of the deck,
-not kept) splits the 8.55 mA from vdd into 4.06 mA through the load (the pair's current), 2.76 mA
-in the LO buffer, 1.02 mA in the IF buffer and 0.61 mA in the bias. The LO buffer's tail is 56
-copies of the 50 uA vbn_lo unit, 0.36 mA over its 2.4 mA; a smaller tail lowers the limited
-swing, which is already short of the LO drive row at slow_hot. The bias is 0.2 mA over its
-0.4 mA: besides the 250 uA of ib_rep it runs the 108 uA bleeder replica, the 50 uA PMOS diode and
-four 50 uA legs at full current. Neither is fixed in the first cut; scaling the bias legs down is the cheaper of
-the two.
+not kept) splits the 8.55 mA from vdd into 4.06 mA through the load (the pair's current), 2.76
+mA in the LO buffer, 1.02 mA in the IF buffer and 0.61 mA in the bias. The LO buffer's tail is
+56 copies of the 50 uA vbn_lo unit, 0.36 mA over its 2.4 mA; a smaller tail lowers the limited
+swing, which is already short of the LO drive row at slow_hot. The bias is 0.2 mA over its 0.4
+mA: besides the 250 uA of ib_rep it runs the 108 uA bleeder replica, the 50 uA PMOS diode and
+four 50 uA legs at full current. Neither is fixed in the first cut; scaling the bias legs down
+is the cheaper of the two.
