@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Bias: mirrors and replica legs from ibias} 0 -900 0 0 0.5 0.5 {}
-T {NMOS mirror, 2 um x 2 um fingers at 8.3 uA each,
-cascoded. R1 (about 2.6 kohm) drops 0.26 V, so the
+T {NMOS mirror MN0 to MN2, 2 um x 2 um fingers at 8.3 uA each,
+cascoded by MC0 to MC2 of the same fingers. R1 (about 2.6 kohm) drops 0.26 V, so the
 cascode gates sit at ibias and MN0, MN1 and MN2 see
 the same VDS of about 0.25 V at every corner.} -400 -820 0 0 0.22 0.22 {}
 T {MN1: 13 fingers, 108 uA for the bleeder replica.
 MN2: 6 fingers, 50 uA into the PMOS diode.} -400 -400 0 0 0.22 0.22 {}
 T {PMOS mirror, 8 um x 1 um fingers at 6.25 uA each.
+MP0, 8 fingers: the diode for MN2's 50 uA.
 MP1, 40 fingers: 250 uA into ib_rep. It stays saturated
 with 0.29 V across it at slow_cold, where ct is highest.
 MP2 to MP5, 8 fingers: 50 uA into each leg.} 400 -820 0 0 0.22 0.22 {}
@@ -27,7 +28,7 @@ T {MQR: one 64 um quad device at crossover density, 1:20.
 MGB is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus 80 mV.} 1600 -400 0 0 0.22 0.22 {}
-T {Decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
+T {C1 to C3: decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
 Keeps LO common mode off the bias lines.} 400 0 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -520 0 0 {name=p2 lab=vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Transconductor pair with replica bias} 0 -900 0 0 0.5 0.5 {}
-T {100 ohm differential match: 2 x 50 ohm rppd to ct.
+T {R1, R2: 100 ohm differential match, 2 x 50 ohm rppd to ct.
 6 um wide (11.7 ohm of contact), 0.89 um long (38.5 ohm of body).} -400 -820 0 0 0.22 0.22 {}
 T {M1, M2: 64 um x 0.13 um, 32 fingers of 2 um.
 2.0 mA each gives gm = 17 mS at Vgs = 0.66 V (tt),
@@ -18,7 +18,7 @@ drain sits where the pair's drains sit at LO crossover.} 600 -820 0 0 0.22 0.22 
 T {R3, about 200 ohm: keeps the bias block's mirror drain and its wire
 off the RF centre tap. In series with a current source, so it adds
 no pole to the replica loop and costs 50 mV of mirror headroom.} 900 -720 0 0 0.22 0.22 {}
-T {ct decoupling, 48 x 48 um cap_cmim, about 3.5 pF.
+T {C1: ct decoupling, 48 x 48 um cap_cmim, about 3.5 pF.
 Sets the replica loop's only pole, about 0.3 GHz.} 600 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=rf_p}
 C {devices/iopin.sym} -600 -520 0 0 {name=p2 lab=rf_n}

@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {Mixer load: rppd RL with PMOS bleeders} 0 -800 0 0 0.5 0.5 {}
-T {RL = 500 ohm a side: 4 um wide (17.5 ohm of contact),
+T {R1, R2: RL = 500 ohm a side, 4 um wide (17.5 ohm of contact),
 7.4 um long (480 ohm of body). Carries the 0.6 mA
 that the bleeders leave, so the drop is 0.3 V.} -300 -720 0 0 0.22 0.22 {}
-T {Bleeders: 416 um x 0.5 um, 104 fingers of 4 um, 1.4 mA each.
+T {M1, M2, bleeders: 416 um x 0.5 um, 104 fingers of 4 um, 1.4 mA each.
 Twice the width that the current needs, so VDSAT is well under
 the 0.3 V that RL leaves: at 208 um they sat at the edge of
 saturation and cost 1.5 dB of gain and 1 dB of IIP3. L = 0.5 um
 keeps their output resistance well above RL. Gate from the 1:13
 replica leg in the bias block.} 300 -720 0 0 0.22 0.22 {}
-T {IF filter: 16 x 16 um cap_cmim across the outputs, about 0.4 pF.
+T {C1, IF filter: 16 x 16 um cap_cmim across the outputs, about 0.4 pF.
 With 500 ohm a side the differential pole is near 400 MHz,
 0.2 dB down at 80 MHz and 15 dB down at the LO.} 300 -260 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {LO buffer: limiting NMOS pair with coupled outputs} 0 -900 0 0 0.5 0.5 {}
-T {100 ohm differential match: 2 x 50 ohm rppd to ct,
+T {R1, R2: 100 ohm differential match, 2 x 50 ohm rppd to ct,
 the same 6 x 0.89 um bar as the RF port.} -400 -820 0 0 0.22 0.22 {}
-T {ct bias: rhigh divider, 5.0 k over 49 k, 22 uA, so ct = 0.91 vdd
+T {ct bias: rhigh divider, R3 (5.0 k) over R4 (49 k), 22 uA, so ct = 0.91 vdd
 (0.98 V at 1.08 V). At slow_cold this keeps the tail 64 mV above
 VDSAT at the LO trough, which ct = vgq would not. C3 (1 pF) holds
 ct still against the tail's ripple at twice the LO frequency.} -400 -200 0 0 0.22 0.22 {}

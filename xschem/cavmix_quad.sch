@@ -6,11 +6,11 @@ S {}
 E {}
 T {Switching quad} 0 -720 0 0 0.5 0.5 {}
 T {Drawn in common centroid as D A B B A D, where A is the pair fed from cs_p.} 0 -670 0 0 0.25 0.25 {}
-T {64 um x 0.13 um, 32 fingers of 2 um.
+T {M1 to M4: 64 um x 0.13 um, 32 fingers of 2 um.
 The sizing run's width (runs/sizing.txt): its LO optimum at
 2.0 mA is 0.61 V, above the 0.44 V that the buffer delivers.
 In two-tone runs 64 um gave 1 to 2 dB more IIP3 than 24 um.} 0 -200 0 0 0.22 0.22 {}
-T {End dummies, one finger each, shorted to vss,
+T {MD1, MD2: end dummies, one finger each, shorted to vss,
 so that both outer switches see a neighbour.} 840 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -240 -560 0 0 {name=p1 lab=cs_p}
 C {devices/iopin.sym} -240 -520 0 0 {name=p2 lab=cs_n}
