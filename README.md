@@ -43,12 +43,15 @@ the specification's. Rows whose limit is not met stand in signoff/pending.
 | Conversion gain, single tone (dB) | 9.17 | 10.25 | 6.27 | 11.06 | at least 6 |
 | Conversion gain, two-tone run (dB) | 9.05 | 10.10 | 6.16 | 10.93 | at least 6 |
 | IIP3 (dBm) | +1.18 | -0.09 | +0.82 | +0.99 | at least +2, **not met** |
-| S11, 2.3 to 2.5 GHz, worst (dB) | -33.9 | -27.3 | -26.6 | -27.0 | at most -10 |
+| S11, 2.3 to 2.5 GHz, worst (dB) (1) | -25.7 | -23.4 | -24.0 | -23.2 | at most -10 |
 | LO at the IF output, worst of 16 seeds (mV) | 2.22 | | | | at most 3 |
 | Supply power (mW) | 10.49 | | | | at most 16 |
 | IIP2, worst of 4 seeds (dBm) | +39.9 | | | | at least +40, stretch, **not met** |
 | Noise figure | not built | | | | at most 12 dB, stretch |
 | Model IIP3 error | not built | | | | at most 2 dB |
+
+(1) From `signoff sim signoff/cavmix.toml sparam` at each corner on 2026-12-24, after the
+bench's S11 was corrected (doc/failures.md); the other rows come from the `signoff run`.
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
 slow_hot (ss, 1.08 V, 85 C, passives bcs) and fast_cold (ff, 1.32 V, -20 C, passives wcs). The

@@ -70,8 +70,7 @@ measured by the lobuf bench. The buffer is not resized yet, so the lo_drive row 
 
 The first power-up runs showed ct rising at 1.3 V/us and still moving at 300 ns. The replica's
 250 uA was charging the bench's 100 pF DC blocks through the two 50 ohm match resistors, not
-the 3.5 pF of ct. The DC blocks are now 20 pF (3.3 ohm at 2.4 GHz, which leaves S11 below
--26 dB), and ct settles within 1 % in about 200 ns with under 1 mV of overshoot at every corner.
+the 3.5 pF of ct. The DC blocks are now 20 pF (3.3 ohm at 2.4 GHz), and ct settles within 1 % in about 200 ns with under 1 mV of overshoot at every corner.
 
 ## Replicas left at the old quad size
 
@@ -92,3 +91,15 @@ swing, which is already short of the LO drive row at slow_hot. The bias is 0.2 m
 mA: besides the 250 uA of ib_rep it runs the 108 uA bleeder replica, the 50 uA PMOS diode and
 four 50 uA legs at full current. Neither is fixed in the first cut; scaling the bias legs down
 is the cheaper of the two.
+
+## S11 read at the wrong reference plane
+
+The sparam bench first took S11 as 2 (v(port_p) - v(port_n)) - 1, which holds only where the
+port meets the 50 ohm source directly. The bench's 20 pF DC blocks sit between them, and in that
+formula their -j3.3 ohm a side cancelled most of the port's own capacitive reflection: the bench
+read -33.9 dB at typical where the port's impedance, 99.1 - j9.9 ohm differential at 2.4 GHz,
+gives -25.7 dB. The bench now takes the port impedance from the port voltage and the current
+through the source's 50 ohm, and reads -23.2 to -25.7 dB over the corners (`signoff sim ...
+sparam`, 2026-12-24). The capacitive part is about 130 fF a side in parallel, the order of the
+transconductor's gates and the estimated wire. runs/bench_times.md was recorded before the fix
+and still shows the old figure.
