@@ -24,8 +24,22 @@ FINGER_WIDTH_UM = 2.0
 COMMON_SOURCE_V = 0.28
 QUAD_DRAIN_V = 0.9
 
-# estimated wire load on each cs node, the same shares as in spice/cavmix.spice
-CS_WIRE_SHARES = {"gm": 6e-15, "quad": 6e-15, "top": 4e-15}
+TOP_NETLIST = Path(__file__).resolve().parents[1] / "spice" / "cavmix.spice"
+
+
+def cs_wire_shares(netlist=TOP_NETLIST):
+    """The estimated wire load on each cs node, by share, read from the top level's xw_cs_* lines."""
+    sides = {"p": {}, "n": {}}
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r"xw_cs_([pn])_(\w+)\s+cs_\1\s+vss\s+cparasitic\s+c=([0-9.]+)f\s*$", line)
+        if match:
+            sides[match[1]][match[2]] = float(match[3]) / 1e15
+    if not sides["p"] or sides["p"] != sides["n"]:
+        raise ValueError(f"{netlist}: no matching wire loads on cs_p and cs_n: {sides}")
+    return sides["p"]
+
+
+CS_WIRE_SHARES = cs_wire_shares()
 CS_WIRE = sum(CS_WIRE_SHARES.values())
 
 # fit window and weights
