@@ -9,10 +9,11 @@ PYTHON ?= python3
 
 all: netlist
 
-# packages the checks use; the EDA tools and the kit come with the machine
+# packages the checks use; the EDA tools and the kit come with the machine, and .ci/run
+# installs make itself before it calls this
 setup:
 	if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
-		DEBIAN_FRONTEND=noninteractive apt-get install -y -q make patch; fi
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -q patch; fi
 	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check \
 		numpy==2.4.6 pytest==9.2.0
 
@@ -24,11 +25,11 @@ build/netlist/%.spice: xschem/%.sch tools/netlist.py
 sizing:
 	$(PYTHON) -m cavmix.sizing
 
-# pytest exits 5 when it collects nothing, which is not a failure here
 test: netlist
-	$(PYTHON) -m pytest -q -rxX tests || [ $$? -eq 5 ]
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff: netlist
+	test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
