@@ -3,11 +3,14 @@
 LEAVES := cavmix_gm cavmix_quad cavmix_load cavmix_lobuf cavmix_ifbuf cavmix_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/cavmix_*.tcl))
+GDS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
-.PHONY: all setup netlist sizing test signoff check iip2 lo_sweep clean
+.PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean
 
-all: netlist
+all: netlist layout
 
 # packages the checks use; the EDA tools and the kit come with the machine, and .ci/run
 # installs make itself before it calls this
@@ -22,13 +25,24 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
 
+# each layout script draws its block and writes build/gds/CELL.gds
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+rules: layout
+	test -n "$(GDS)" || { echo "no drawn block in layout/" >&2; exit 1; }
+	$(PYTHON) tools/rules.py $(GDS)
+
 sizing:
 	$(PYTHON) -m cavmix.sizing
 
 test: netlist
 	$(PYTHON) -m pytest -q -rxX tests
 
-signoff: netlist
+signoff: netlist layout
 	test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
