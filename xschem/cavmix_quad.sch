@@ -10,8 +10,8 @@ T {M1 to M4: 64 um x 0.13 um, 32 fingers of 2 um.
 The sizing run's width (runs/sizing.txt): its LO optimum at
 2.0 mA is 0.61 V, above the 0.44 V that the buffer delivers.
 In two-tone runs 64 um gave 1 to 2 dB more IIP3 than 24 um.} 0 -200 0 0 0.22 0.22 {}
-T {MD1, MD2: end dummies, one finger each, shorted to vss,
-so that both outer switches see a neighbour.} 840 -200 0 0 0.22 0.22 {}
+T {MD1 to MD8: one finger at each end of the four rows,
+shorted to vss, so that every end unit sees a neighbour.} 840 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -240 -560 0 0 {name=p1 lab=cs_p}
 C {devices/iopin.sym} -240 -520 0 0 {name=p2 lab=cs_n}
 C {devices/iopin.sym} -240 -480 0 0 {name=p3 lab=lo_qp}
@@ -49,3 +49,33 @@ C {devices/lab_pin.sym} 1100 -430 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1060 -400 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1100 -370 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1100 -400 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=MD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -430 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1260 -400 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1300 -370 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1300 -400 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -400 0 0 {name=MD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -430 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1460 -400 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1500 -370 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1500 -400 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -400 0 0 {name=MD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -430 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1660 -400 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1700 -370 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1700 -400 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -400 0 0 {name=MD6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -430 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1860 -400 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 1900 -370 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1900 -400 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -400 0 0 {name=MD7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -430 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 2060 -400 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 2100 -370 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 2100 -400 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -400 0 0 {name=MD8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -430 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 2260 -400 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 2300 -370 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 2300 -400 0 1 {name=l48 lab=vss}
