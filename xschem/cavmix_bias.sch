@@ -5,29 +5,33 @@ V {}
 S {}
 E {}
 T {Bias: mirrors and replica legs from ibias} 0 -900 0 0 0.5 0.5 {}
-T {NMOS mirror MN0 to MN2, 2 um x 2 um fingers at 8.3 uA each,
-cascoded by MC0 to MC2 of the same fingers. R1 (about 2.6 kohm) drops 0.26 V, so the
-cascode gates sit at ibias and MN0, MN1 and MN2 see
-the same VDS of about 0.25 V at every corner.} -400 -820 0 0 0.22 0.22 {}
+T {NMOS mirror MN0 to MN2, 1 um x 2 um fingers at 8.3 uA each, narrow
+for a large VGS - VDSAT. Cascodes MC0 to MC2 are 8 um x 0.5 um fingers,
+wide for a low VDSAT. R1 (about 1 kohm) splits what is left, so
+every device keeps 50 mV or more at every corner.} -400 -820 0 0 0.22 0.22 {}
 T {MN1: 13 fingers, 108 uA for the bleeder replica.
 MN2: 6 fingers, 50 uA into the PMOS diode.} -400 -400 0 0 0.22 0.22 {}
-T {PMOS mirror, 8 um x 1 um fingers at 6.25 uA each.
-MP0, 8 fingers: the diode for MN2's 50 uA.
-MP1, 40 fingers: 250 uA into ib_rep. It stays saturated
-with 0.29 V across it at slow_cold, where ct is highest.
-MP2 to MP5, 8 fingers: 50 uA into each leg.} 400 -820 0 0 0.22 0.22 {}
-T {MPR: 1:13 replica of a 416 um bleeder, 108 uA.
-R2 (about 3.1 kohm) drops 0.34 V between drain and gate,
-so its VDS is near the bleeder's 0.3 V instead of a full VSG.} 400 -400 0 0 0.22 0.22 {}
+T {PMOS mirror, 8 um x 1 um fingers at 3.1 uA each, wide for a
+low VDSAT, since the vgq and vifb legs have 0.15 V at 1.08 V.
+MP0, 16 fingers: the diode for MN2's 50 uA.
+MP1, 160 fingers: 500 uA into ib_rep.
+MP2 to MP4, 16 fingers: 50 uA into each leg.
+MP5, 12 fingers: 37.5 uA into the vgq leg.} 400 -820 0 0 0.22 0.22 {}
+T {MPR: 1:11.3 replica of a 1248 um bleeder, 108 uA, so
+the bleeders carry 1.22 mA at tt. R2 (about 2.1 kohm) drops
+0.23 V between drain and gate, so its VDS is near the bleeders'
+0.28 V and it stays saturated at fast_cold.} 400 -400 0 0 0.22 0.22 {}
 T {MLO: the LO tail's unit, 50 uA.
 MIF: 1:10 of each IF sink, 50 uA.} 800 -400 0 0 0.22 0.22 {}
 T {MFR: 1:10 follower replica. MSB is narrow and runs in
 triode with its gate at vifb. It puts ifx, and so the
-follower outputs, about 0.15 V above the sink VDSAT.} 1250 -400 0 0 0.22 0.22 {}
-T {MQR: one 64 um quad device at crossover density, 1:20.
+follower outputs, about 0.12 V above the sink VDSAT,
+and leaves MP4 saturated at slow_hot.} 1250 -400 0 0 0.22 0.22 {}
+T {MQR: a 64 um quad device cut to 1:20, at 37.5 uA.
 MGB is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
-at the pair VDSAT plus 80 mV.} 1600 -400 0 0 0.22 0.22 {}
+at the pair VDSAT plus about 40 mV, low enough that MP5
+stays saturated at 1.08 V.} 1600 -400 0 0 0.22 0.22 {}
 T {C1 to C3: decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
 Keeps LO common mode off the bias lines.} 400 0 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
@@ -39,83 +43,83 @@ C {devices/iopin.sym} -700 -360 0 0 {name=p6 lab=vgq}
 C {devices/iopin.sym} -700 -320 0 0 {name=p7 lab=vifb}
 C {devices/iopin.sym} -700 -280 0 0 {name=p8 lab=vbn_lo}
 C {devices/iopin.sym} -700 -240 0 0 {name=p9 lab=vbn_if}
-C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R1 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R1 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l2 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -600 0 0 {name=MC0 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -600 0 0 {name=MC0 l=0.5u w=384u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -230 -630 0 1 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} -270 -600 0 0 {name=l4 lab=ibias}
 C {devices/lab_pin.sym} -230 -570 0 1 {name=l5 lab=ncas0}
 C {devices/lab_pin.sym} -230 -600 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -480 0 0 {name=MN0 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -480 0 0 {name=MN0 l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -230 -510 0 1 {name=l7 lab=ncas0}
 C {devices/lab_pin.sym} -270 -480 0 0 {name=l8 lab=nbias}
 C {devices/lab_pin.sym} -230 -450 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} -230 -480 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 -600 0 0 {name=MC1 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 -600 0 0 {name=MC1 l=0.5u w=416u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -30 -630 0 1 {name=l11 lab=vbp}
 C {devices/lab_pin.sym} -70 -600 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} -30 -570 0 1 {name=l13 lab=ncas1}
 C {devices/lab_pin.sym} -30 -600 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 -480 0 0 {name=MN1 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 -480 0 0 {name=MN1 l=2u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -30 -510 0 1 {name=l15 lab=ncas1}
 C {devices/lab_pin.sym} -70 -480 0 0 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} -30 -450 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -30 -480 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -600 0 0 {name=MC2 l=2u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -600 0 0 {name=MC2 l=0.5u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -630 0 1 {name=l19 lab=pref}
 C {devices/lab_pin.sym} 130 -600 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 170 -570 0 1 {name=l21 lab=ncas2}
 C {devices/lab_pin.sym} 170 -600 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -480 0 0 {name=MN2 l=2u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -480 0 0 {name=MN2 l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -510 0 1 {name=l23 lab=ncas2}
 C {devices/lab_pin.sym} 130 -480 0 0 {name=l24 lab=nbias}
 C {devices/lab_pin.sym} 170 -450 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 170 -480 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -600 0 0 {name=MP0 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -600 0 0 {name=MP0 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -630 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 430 -600 0 0 {name=l28 lab=pref}
 C {devices/lab_pin.sym} 470 -570 0 1 {name=l29 lab=pref}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -600 0 0 {name=MP1 l=1u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -600 0 0 {name=MP1 l=1u w=1280u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -630 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 630 -600 0 0 {name=l32 lab=pref}
 C {devices/lab_pin.sym} 670 -570 0 1 {name=l33 lab=ib_rep}
 C {devices/lab_pin.sym} 670 -600 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -600 0 0 {name=MP2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -600 0 0 {name=MP2 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 870 -630 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 830 -600 0 0 {name=l36 lab=pref}
 C {devices/lab_pin.sym} 870 -570 0 1 {name=l37 lab=vbn_lo}
 C {devices/lab_pin.sym} 870 -600 0 1 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -600 0 0 {name=MP3 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -600 0 0 {name=MP3 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -630 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1030 -600 0 0 {name=l40 lab=pref}
 C {devices/lab_pin.sym} 1070 -570 0 1 {name=l41 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -600 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MP4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MP4 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -630 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1230 -600 0 0 {name=l44 lab=pref}
 C {devices/lab_pin.sym} 1270 -570 0 1 {name=l45 lab=vifb}
 C {devices/lab_pin.sym} 1270 -600 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -630 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pref}
 C {devices/lab_pin.sym} 1470 -570 0 1 {name=l49 lab=vgq}
 C {devices/lab_pin.sym} 1470 -600 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -290 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 430 -260 0 0 {name=l52 lab=vbp}
 C {devices/lab_pin.sym} 470 -230 0 1 {name=l53 lab=bpdrain}
 C {devices/lab_pin.sym} 470 -260 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 -260 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -260 0 0 {name=R2 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -290 0 0 {name=l55 lab=bpdrain}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l56 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 870 -290 0 1 {name=l57 lab=vbn_lo}
 C {devices/lab_pin.sym} 830 -260 0 0 {name=l58 lab=vbn_lo}
 C {devices/lab_pin.sym} 870 -230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 870 -260 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -260 0 0 {name=MIF l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -260 0 0 {name=MIF l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -290 0 1 {name=l61 lab=vbn_if}
 C {devices/lab_pin.sym} 1030 -260 0 0 {name=l62 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l63 lab=vss}
@@ -125,7 +129,7 @@ C {devices/lab_pin.sym} 1270 -290 0 1 {name=l65 lab=vifb}
 C {devices/lab_pin.sym} 1230 -260 0 0 {name=l66 lab=vifb}
 C {devices/lab_pin.sym} 1270 -230 0 1 {name=l67 lab=ifx}
 C {devices/lab_pin.sym} 1270 -260 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -140 0 0 {name=MSB l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -140 0 0 {name=MSB l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -170 0 1 {name=l69 lab=ifx}
 C {devices/lab_pin.sym} 1230 -140 0 0 {name=l70 lab=vifb}
 C {devices/lab_pin.sym} 1270 -110 0 1 {name=l71 lab=vss}
@@ -135,7 +139,7 @@ C {devices/lab_pin.sym} 1670 -290 0 1 {name=l73 lab=vgq}
 C {devices/lab_pin.sym} 1630 -260 0 0 {name=l74 lab=vgq}
 C {devices/lab_pin.sym} 1670 -230 0 1 {name=l75 lab=gqx}
 C {devices/lab_pin.sym} 1670 -260 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -170 0 1 {name=l77 lab=gqx}
 C {devices/lab_pin.sym} 1630 -140 0 0 {name=l78 lab=vgq}
 C {devices/lab_pin.sym} 1670 -110 0 1 {name=l79 lab=vss}

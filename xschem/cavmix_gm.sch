@@ -11,10 +11,12 @@ T {M1, M2: 64 um x 0.13 um, 32 fingers of 2 um.
 2.0 mA each gives gm = 17 mS at Vgs = 0.66 V (tt),
 where the third derivative of Id crosses zero.
 Sources on vss, no degeneration.} 0 -820 0 0 0.22 0.22 {}
-T {Replica stack, 1:8. MR1 is M1 cut to 4 fingers, MR2 one
-conducting quad pair (2 x 64 um) cut to 8 fingers of the
-same 2 um. The diode is taken from the top drain, so MR1's
-drain sits where the pair's drains sit at LO crossover.} 600 -820 0 0 0.22 0.22 {}
+T {Replica stack, 1:4 at 500 uA. MR1 is M1 cut to 8 fingers of
+2.1 um, 5 % wider than a quarter: the pair runs about 5 % above its
+replica while the LO switches. MR2 is one conducting quad
+pair (2 x 64 um) cut to 16 fingers of 2 um. The diode is taken
+from the top drain, so MR1's drain sits where the pair's drains sit.
+Twice the first cut's area, for matching.} 600 -820 0 0 0.22 0.22 {}
 T {R3, about 200 ohm: keeps the bias block's mirror drain and its wire
 off the RF centre tap. In series with a current source, so it adds
 no pole to the replica loop and costs 50 mV of mirror headroom.} 900 -720 0 0 0.22 0.22 {}
@@ -44,12 +46,12 @@ C {devices/lab_pin.sym} 300 -630 0 1 {name=l9 lab=cs_n}
 C {devices/lab_pin.sym} 260 -600 0 0 {name=l10 lab=rf_n}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 300 -600 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -560 0 0 {name=MR2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -560 0 0 {name=MR2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -590 0 1 {name=l13 lab=ct}
 C {devices/lab_pin.sym} 660 -560 0 0 {name=l14 lab=vgq}
 C {devices/lab_pin.sym} 700 -530 0 1 {name=l15 lab=rep_mid}
 C {devices/lab_pin.sym} 700 -560 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -400 0 0 {name=MR1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -400 0 0 {name=MR1 l=0.13u w=16.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -430 0 1 {name=l17 lab=rep_mid}
 C {devices/lab_pin.sym} 660 -400 0 0 {name=l18 lab=ct}
 C {devices/lab_pin.sym} 700 -370 0 1 {name=l19 lab=vss}

@@ -5,35 +5,36 @@ V {}
 S {}
 E {}
 T {Mixer load: rppd RL with PMOS bleeders} 0 -800 0 0 0.5 0.5 {}
-T {R1, R2: RL = 500 ohm a side, 4 um wide (17.5 ohm of contact),
-7.4 um long (480 ohm of body). Carries the 0.6 mA
-that the bleeders leave, so the drop is 0.3 V.} -300 -720 0 0 0.22 0.22 {}
-T {M1, M2, bleeders: 416 um x 0.5 um, 104 fingers of 4 um, 1.4 mA each.
-Twice the width that the current needs, so VDSAT is well under
-the 0.3 V that RL leaves: at 208 um they sat at the edge of
-saturation and cost 1.5 dB of gain and 1 dB of IIP3. L = 0.5 um
-keeps their output resistance well above RL. Gate from the 1:13
-replica leg in the bias block.} 300 -720 0 0 0.22 0.22 {}
+T {R1, R2: RL = 450 ohm a side, 4 um wide (17.5 ohm of contact),
+6.6 um long. Carries the 0.7 mA that the bleeders leave,
+so the drop is 0.28 to 0.36 V over the corners.} -300 -720 0 0 0.22 0.22 {}
+T {M1, M2, bleeders: 1248 um x 0.5 um, 312 fingers of 4 um, 1.3 mA each.
+Three times the width that the current needs, so VDSAT stays near
+0.17 V and the bleeders keep out of triode at the IF peak at slow_hot.
+Width was the largest IIP3 lever (runs/iip3_attempts.md).
+L = 0.5 um keeps their output resistance well above RL.
+Gate from the 1:11 replica leg in the bias block.} 300 -720 0 0 0.22 0.22 {}
 T {C1, IF filter: 16 x 16 um cap_cmim across the outputs, about 0.4 pF.
-With 500 ohm a side the differential pole is near 400 MHz,
-0.2 dB down at 80 MHz and 15 dB down at the LO.} 300 -260 0 0 0.22 0.22 {}
+C2, C3: 24.5 x 24.5 um cap_cmim, about 0.9 pF from each output to vdd.
+Together the differential pole is near 250 MHz, 0.5 dB down at 80 MHz,
+and the LO and RF residues at the output are 20 dB lower.} 300 -260 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -500 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 -520 0 0 {name=p2 lab=out_p}
 C {devices/iopin.sym} -500 -480 0 0 {name=p3 lab=out_n}
 C {devices/iopin.sym} -500 -440 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -500 -400 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 -500 0 0 {name=R1 w=4e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -500 0 0 {name=R1 w=4e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -530 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -200 -470 0 0 {name=l2 lab=out_p}
-C {sg13g2_pr/rppd.sym} -80 -500 0 0 {name=R2 w=4e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 -500 0 0 {name=R2 w=4e-6 l=6.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -80 -530 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -80 -470 0 1 {name=l4 lab=out_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M1 l=0.5u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M1 l=0.5u w=1248u ng=312 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l7 lab=out_p}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M2 l=0.5u w=416u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=M2 l=0.5u w=1248u ng=312 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 480 -500 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=l11 lab=out_n}
@@ -41,3 +42,9 @@ C {devices/lab_pin.sym} 520 -500 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 400 -320 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -350 0 0 {name=l13 lab=out_p}
 C {devices/lab_pin.sym} 400 -290 0 0 {name=l14 lab=out_n}
+C {sg13g2_pr/cap_cmim.sym} 560 -320 0 0 {name=C2 model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -350 0 1 {name=l15 lab=out_p}
+C {devices/lab_pin.sym} 560 -290 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 680 -320 0 0 {name=C3 model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -350 0 1 {name=l17 lab=out_n}
+C {devices/lab_pin.sym} 680 -290 0 1 {name=l18 lab=vdd}

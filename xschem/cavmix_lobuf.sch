@@ -7,19 +7,21 @@ E {}
 T {LO buffer: limiting NMOS pair with coupled outputs} 0 -900 0 0 0.5 0.5 {}
 T {R1, R2: 100 ohm differential match, 2 x 50 ohm rppd to ct,
 the same 6 x 0.89 um bar as the RF port.} -400 -820 0 0 0.22 0.22 {}
-T {ct bias: rhigh divider, R3 (5.0 k) over R4 (49 k), 22 uA, so ct = 0.91 vdd
-(0.98 V at 1.08 V). At slow_cold this keeps the tail 64 mV above
-VDSAT at the LO trough, which ct = vgq would not. C3 (1 pF) holds
-ct still against the tail's ripple at twice the LO frequency.} -400 -200 0 0 0.22 0.22 {}
-T {M1, M2: 64 um x 0.13 um, 32 fingers of 2 um. The 0.45 V peak
-differential at the port steers the tail almost fully, and the
-low VGS leaves room for the tail. M2's drain feeds lo_qp, so
-lo_qp is in phase with lo_p.} 0 -820 0 0 0.22 0.22 {}
-T {M3: 56 fingers of 2 um x 0.5 um, 56 copies of the 50 uA vbn_lo
-diode. 2.75 mA at tt, 2.56 to 2.90 mA over the corners.} 0 -200 0 0 0.22 0.22 {}
-T {R5, R6 = 180 ohm: 4 um wide, 2.5 um long. With 250 fF on each
-lo_q net the drain pole stays above 3.6 GHz at slow_cold,
-and the output common mode is vdd - 0.25 V.} 500 -820 0 0 0.22 0.22 {}
+T {ct bias: R3, rhigh 0.5 x 16.5 um from vgq, no DC current.
+vgq is a quad device's VGS plus a VDSAT and margin, and M1 and M2
+run at the quad's current density, so the tail keeps about 70 mV of
+margin at slow_hot and lo_p peaks near 1.1 V at fast_cold.
+A divider from vdd put 1.43 V on lo_p at fast_cold.
+C3 (1 pF) holds ct still against the tail's ripple at twice the LO.} -400 -200 0 0 0.22 0.22 {}
+T {M1, M2: 96 um x 0.13 um, 48 fingers of 2 um, 1.4 mA each,
+the quad's current density so that ct = vgq suits them.
+The 0.45 V peak differential at the port steers the tail almost
+fully. M2's drain feeds lo_qp, so lo_qp is in phase with lo_p.} 0 -820 0 0 0.22 0.22 {}
+T {M3: 56 fingers of 4 um x 0.5 um, 56 copies of the 50 uA vbn_lo
+diode. 2.8 mA at tt. Twice the first cut's width, for a lower VDSAT.} 0 -200 0 0 0.22 0.22 {}
+T {R5, R6 = 230 ohm: 4 um wide, 3.3 um long. 30 % above the first cut,
+which lifts the slow_hot LO to 468 mV and its gain most.
+The drain pole stays above 2.8 GHz at slow_cold.} 500 -820 0 0 0.22 0.22 {}
 T {C1, C2: 26 x 26 um cap_cmim, 1.0 pF, bottom plate on the drain.
 About 0.9 of the drain swing reaches the quad gates and wire.} 500 -200 0 0 0.22 0.22 {}
 T {R7, R8: rhigh 0.5 x 6.6 um, 22 kohm from vgq.
@@ -38,34 +40,31 @@ C {devices/lab_pin.sym} -300 -570 0 0 {name=l2 lab=ct}
 C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R2 w=6e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -630 0 1 {name=l3 lab=lo_n}
 C {devices/lab_pin.sym} -200 -570 0 1 {name=l4 lab=ct}
-C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=R3 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -300 -430 0 0 {name=l5 lab=vdd}
+C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=R3 w=0.5e-6 l=16.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 -430 0 0 {name=l5 lab=vgq}
 C {devices/lab_pin.sym} -300 -370 0 0 {name=l6 lab=ct}
-C {sg13g2_pr/rhigh.sym} -300 -300 0 0 {name=R4 w=0.5e-6 l=16.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -300 -330 0 0 {name=l7 lab=ct}
-C {devices/lab_pin.sym} -300 -270 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -150 -300 0 0 {name=C3 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -330 0 1 {name=l9 lab=ct}
 C {devices/lab_pin.sym} -150 -270 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -500 0 0 {name=M1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -500 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 -530 0 1 {name=l11 lab=drain_n}
 C {devices/lab_pin.sym} 60 -500 0 0 {name=l12 lab=lo_p}
 C {devices/lab_pin.sym} 100 -470 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 100 -500 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=M2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -500 0 0 {name=M2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l15 lab=drain_p}
 C {devices/lab_pin.sym} 260 -500 0 0 {name=l16 lab=lo_n}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 300 -500 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=0.5u w=112u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=0.5u w=224u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 160 -320 0 0 {name=l20 lab=vbn_lo}
 C {devices/lab_pin.sym} 200 -290 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 200 -320 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 -600 0 0 {name=R5 w=4e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -600 0 0 {name=R5 w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -630 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 500 -570 0 0 {name=l24 lab=drain_n}
-C {sg13g2_pr/rppd.sym} 620 -600 0 0 {name=R6 w=4e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -600 0 0 {name=R6 w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 -630 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l26 lab=drain_p}
 C {sg13g2_pr/cap_cmim.sym} 500 -380 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
