@@ -31,6 +31,7 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	$(PYTHON) tools/extblock.py $@
 
 rules: layout
 	test -n "$(GDS)" || { echo "no drawn block in layout/" >&2; exit 1; }
