@@ -22,6 +22,8 @@ off the RF centre tap. In series with a current source, so it adds
 no pole to the replica loop and costs 50 mV of mirror headroom.} 900 -720 0 0 0.22 0.22 {}
 T {C1: ct decoupling, 48 x 48 um cap_cmim, about 3.5 pF.
 Sets the replica loop's only pole, about 0.3 GHz.} 600 -200 0 0 0.22 0.22 {}
+T {MD1 to MD4: one finger at each end of the two pair rows,
+shorted to vss, so that every end unit sees a neighbour.} 1100 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=rf_p}
 C {devices/iopin.sym} -600 -520 0 0 {name=p2 lab=rf_n}
 C {devices/iopin.sym} -600 -480 0 0 {name=p3 lab=cs_p}
@@ -62,3 +64,23 @@ C {devices/lab_pin.sym} 900 -590 0 1 {name=l22 lab=ct}
 C {sg13g2_pr/cap_cmim.sym} 680 -260 0 0 {name=C1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -290 0 0 {name=l23 lab=ct}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1520 -370 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1520 -400 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l40 lab=vss}
