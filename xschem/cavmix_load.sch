@@ -48,3 +48,45 @@ C {devices/lab_pin.sym} 560 -290 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 680 -320 0 0 {name=C3 model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -350 0 1 {name=l17 lab=out_n}
 C {devices/lab_pin.sym} 680 -290 0 1 {name=l18 lab=vdd}
+T {MD1 to MD8: two fingers at each end of the four bleeder rows,
+every terminal on vdd, so that every end unit sees a neighbour.} 900 -640 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=MD1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 920 -500 0 1 {name=l22 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -500 0 0 {name=MD2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -530 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1040 -500 0 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 1080 -470 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1080 -500 0 1 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -500 0 0 {name=MD3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -530 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1200 -500 0 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1240 -470 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1240 -500 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -500 0 0 {name=MD4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -530 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1360 -500 0 0 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 1400 -470 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1400 -500 0 1 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -500 0 0 {name=MD5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -530 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 1520 -500 0 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 1560 -470 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1560 -500 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MD6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 1720 -470 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1720 -500 0 1 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -500 0 0 {name=MD7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -530 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 1840 -500 0 0 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 1880 -470 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1880 -500 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -500 0 0 {name=MD8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -530 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 2000 -500 0 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 2040 -470 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2040 -500 0 1 {name=l50 lab=vdd}
