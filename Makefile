@@ -5,10 +5,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/cavmix_*.tcl))
 GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
-.PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean
+.PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean \
+	crossings compression drift slow_start
 
 all: netlist layout
 
@@ -18,20 +20,26 @@ setup:
 	if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		DEBIAN_FRONTEND=noninteractive apt-get install -y -q patch; fi
 	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check \
-		numpy==2.4.6 pytest==9.2.0
+		numpy==2.4.6 pytest==9.2.0 klayout==0.30.12
 
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
 
-# each layout script draws its block and writes build/gds/CELL.gds
-layout: $(GDS)
+# each layout script draws its block and writes build/gds/CELL.gds; the sign-off simulates
+# Magic's extraction of it (signoff extract) with the per-finger devices merged
+layout: $(GDS) $(MERGED)
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	$(PYTHON) tools/extblock.py $@
+
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.toml tools/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract layout/extract.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 rules: layout
 	test -n "$(GDS)" || { echo "no drawn block in layout/" >&2; exit 1; }
@@ -47,17 +55,17 @@ signoff: netlist layout
 	test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test rules signoff
 
 # four mismatch seeds at typical, recorded with the date of the run
-iip2: netlist
+iip2: netlist layout
 	signoff sim signoff/cavmix.toml iip2 --corner typical --samples 4 > build/iip2.txt 2>&1; \
 		status=$$?; { echo "# make iip2, $$(date -u +%Y-%m-%d), exit $$status"; cat build/iip2.txt; } > runs/iip2.txt; \
 		cat runs/iip2.txt; exit $$status
 
 # two-tone IIP3 and the delivered LO at four LO source levels, against the sizing run's optimum
 LO_LEVELS := 0.2,0.3,0.4472,0.8
-lo_sweep: netlist
+lo_sweep: netlist layout
 	{ echo "# make lo_sweep, $$(date -u +%Y-%m-%d): lo_amp is the LO source EMF a side, V peak"; \
 	  signoff sim signoff/cavmix.toml lobuf --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_lobuf; \
 	  signoff sim signoff/cavmix.toml twotone --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_twotone; \
@@ -65,3 +73,54 @@ lo_sweep: netlist
 
 clean:
 	rm -rf build
+
+# the short benches, then the two-tone run, at the crossings that no locked corner covers;
+# outside CI, so a missed row is recorded here and gates nothing
+CROSSINGS := fast_hot_low,slow_cold_bcs,typical_bcs,typical_wcs,fast_hot,fast_cold_low,slow_hot_high
+crossings: netlist layout
+	signoff sim crossings/cavmix_crossings.toml convert headroom lobuf --corner $(CROSSINGS) -j 4 \
+		--out build/signoff/crossings > build/crossings.txt 2>&1; short=$$?; \
+	signoff sim crossings/cavmix_crossings.toml twotone --corner $(CROSSINGS) -j 4 \
+		--out build/signoff/crossings_twotone >> build/crossings.txt 2>&1; twotone=$$?; \
+	status=$$((short > twotone ? short : twotone)); \
+	$(PYTHON) crossings/table.py --status $$status --corners $(CROSSINGS) build/crossings.txt \
+		build/signoff/crossings build/signoff/crossings_twotone > runs/crossings.md || status=1; \
+	cat runs/crossings.md; exit $$status
+
+# conversion at typical against the RF level, -30 to +6 dBm available in 3 dB steps and
+# 1.5 dB steps from -12 dBm; rf_amp is the source EMF a side, 0.4472 V peak at 0 dBm.
+# The notes above the last run in runs/compression.md are kept.
+RF_LOW := 0.01414,0.01998,0.02822,0.03986,0.0563,0.07952,0.1123,0.1335,0.1587,0.1886
+RF_HIGH := 0.2241,0.2664,0.3166,0.3763,0.4472,0.5315,0.6317,0.7508,0.8923
+compression: netlist layout
+	signoff sim signoff/cavmix.toml convert --corner typical --at rf_amp=$(RF_LOW),$(RF_HIGH) -j 4 \
+		--out build/signoff/compression > build/compression.txt 2>&1; status=$$?; \
+	{ sed '/^## Last run/,$$d' runs/compression.md 2>/dev/null; echo "## Last run"; echo; \
+	  echo "make compression, $$(date -u +%Y-%m-%d), exit $$status:"; echo; \
+	  sed 's/^/    /' build/compression.txt; } > build/compression.md; \
+	mv build/compression.md runs/compression.md; cat runs/compression.md; exit $$status
+
+# the long two-tone deck at the four locked corners, read late by its own plan and early by
+# the two-tone plan from the same record; the notes above the last run in runs/drift.md are kept
+LOCKED := typical,slow_cold,slow_hot,fast_cold
+drift: netlist layout
+	signoff sim crossings/cavmix_crossings.toml twotone_long --corner $(LOCKED) -j 4 \
+		--out build/signoff/drift > build/drift.txt 2>&1; status=$$?; \
+	for corner in $$(echo $(LOCKED) | tr , ' '); do \
+	  echo "two-tone plan, 30 to 80 ns, on the same record at $$corner:"; \
+	  $(PYTHON) -m cavmix.tones twotone build/signoff/drift/spec/twotone_long/$$corner/twotone_long.txt \
+	    || status=1; \
+	done >> build/drift.txt 2>&1; \
+	{ sed '/^## Last run/,$$d' runs/drift.md 2>/dev/null; echo "## Last run"; echo; \
+	  echo "make drift, $$(date -u +%Y-%m-%d), exit $$status:"; echo; \
+	  sed 's/^/    /' build/drift.txt; } > build/drift.md; \
+	mv build/drift.md runs/drift.md; cat runs/drift.md; exit $$status
+
+# the power-up bench at typical with the bench's DC blocks raised from 20 pF to 100 pF and 1 nF,
+# which slow the start through the RF port's 50 ohm terminations; ct_settles must fail at 1 nF
+slow_start: netlist layout
+	signoff sim signoff/cavmix.toml powerup --corner typical --at dc_block=100p,1n -j 2 \
+		--out build/signoff/slow_start > build/slow_start.txt 2>&1; status=$$?; \
+	{ echo "# make slow_start, $$(date -u +%Y-%m-%d), exit $$status"; cat build/slow_start.txt; } \
+		> runs/slow_start.txt; cat runs/slow_start.txt
+

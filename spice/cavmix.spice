@@ -10,26 +10,19 @@ xbias  vdd vss ibias ib_rep vbp vgq vifb vbn_lo vbn_if       cavmix_bias
 
 * Estimated wire loads, as the kit's cparasitic so that they follow the cap corner.
 * Each net has one share per block that it enters (named after the block) and one
-* for the top routing. A drawn block's own share goes once its extraction is judged.
+* for the top routing. The drawn blocks (cavmix_gm, cavmix_quad, cavmix_load) have lost
+* their own shares: their extracted netlists carry that capacitance instead. The block
+* configurations simulate the other two drawn blocks as schematics without those shares.
 
 * RF inputs
-xw_rf_p_gm     rf_p  vss cparasitic c=10f
-xw_rf_n_gm     rf_n  vss cparasitic c=10f
 xw_rf_p_top    rf_p  vss cparasitic c=20f
 xw_rf_n_top    rf_n  vss cparasitic c=20f
-xw_ct_gm       ct    vss cparasitic c=10f
 
-* Common-source nodes
-xw_cs_p_gm     cs_p  vss cparasitic c=6f
-xw_cs_n_gm     cs_n  vss cparasitic c=6f
-xw_cs_p_quad   cs_p  vss cparasitic c=6f
-xw_cs_n_quad   cs_n  vss cparasitic c=6f
+* Common-source nodes: the quad's and the transconductor's shares are extracted
 xw_cs_p_top    cs_p  vss cparasitic c=4f
 xw_cs_n_top    cs_n  vss cparasitic c=4f
 
 * LO at the quad gates
-xw_lo_qp_quad  lo_qp vss cparasitic c=15f
-xw_lo_qn_quad  lo_qn vss cparasitic c=15f
 xw_lo_qp_lobuf lo_qp vss cparasitic c=10f
 xw_lo_qn_lobuf lo_qn vss cparasitic c=10f
 xw_lo_qp_top   lo_qp vss cparasitic c=30f
@@ -38,10 +31,6 @@ xw_lo_p_top    lo_p  vss cparasitic c=20f
 xw_lo_n_top    lo_n  vss cparasitic c=20f
 
 * Mixer outputs
-xw_out_p_quad  out_p vss cparasitic c=6f
-xw_out_n_quad  out_n vss cparasitic c=6f
-xw_out_p_load  out_p vss cparasitic c=10f
-xw_out_n_load  out_n vss cparasitic c=10f
 xw_out_p_ifbuf out_p vss cparasitic c=5f
 xw_out_n_ifbuf out_n vss cparasitic c=5f
 xw_out_p_top   out_p vss cparasitic c=15f
