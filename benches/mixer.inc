@@ -4,6 +4,8 @@
 * signoff sets vdd for each corner, and each deck sets rf_amp, rf_low,
 * rf_high_amp, rf_high, lo_amp, rf_ac (the small-signal EMF a side) and
 * supply_start (1 for a steady supply, 0 for a 10 ns ramp from zero).
+* dc_block is the bench's DC block on every RF and LO line; make slow_start raises it.
+.param dc_block=20p
 
 * supply and reference current
 vdd vdd 0 pwl(0 {vdd * supply_start} 10n {vdd})
@@ -17,16 +19,16 @@ vrf_n rf_src_n rf_mid_n dc 0 ac {rf_ac} 180 sin(0 {-rf_amp} {rf_low} 0 0 0)
 vrf2_n rf_mid_n 0 sin(0 {-rf_high_amp} {rf_high} 0 0 0)
 rrf_p rf_src_p rf_blk_p 50
 rrf_n rf_src_n rf_blk_n 50
-crf_p rf_blk_p port_p 20p
-crf_n rf_blk_n port_n 20p
+crf_p rf_blk_p port_p {dc_block}
+crf_n rf_blk_n port_n {dc_block}
 
 * LO: 50 ohm a side, DC block
 vlo_p lo_src_p 0 sin(0 {lo_amp} 2.4g 0 0 0)
 vlo_n lo_src_n 0 sin(0 {-lo_amp} 2.4g 0 0 0)
 rlo_p lo_src_p lo_blk_p 50
 rlo_n lo_src_n lo_blk_n 50
-clo_p lo_blk_p lo_p 20p
-clo_n lo_blk_n lo_n 20p
+clo_p lo_blk_p lo_p {dc_block}
+clo_n lo_blk_n lo_n {dc_block}
 
 xdut vdd vss ibias port_p port_n lo_p lo_n if_p if_n cavmix
 

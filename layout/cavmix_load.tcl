@@ -1,7 +1,7 @@
 # cavmix_load: rppd loads, interleaved PMOS bleeders and the output MIM caps
 
-# Bleeder rows: 13 units of 12 fingers on one diffusion, A on out_p and B on out_n.
-# Units end on vdd strips, so neighbouring units share them.
+# Each bleeder row holds 13 units of 12 fingers on one diffusion (A on out_p, B on out_n).
+# Units end on vdd strips, which neighbouring units share.
 set rows {ABABABABABABA BABABABABABAB BABABABABABAB ABABABABABABA}
 set row_pitch 8.4
 set finger 0.88
@@ -64,7 +64,7 @@ sg13g2::sg13_lv_pmos_draw [dict create w 4 l 0.5 nf [expr {13 * $unit_fingers}] 
     topc 1 botc 0 conn_gates 1 gate_ring 0 viasrc -30 viadrn 0 viagate 0 doports 0 \
     full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
 
-# Dummy: two fingers at each row end, sharing the row's end strip, every terminal on vdd
+# Two dummy fingers at each row end share the row's end strip and have every terminal on vdd
 load cavmix_load_dummy -silent
 box values 0 0 0 0
 sg13g2::sg13_lv_pmos_draw [dict create w 4 l 0.5 nf 2 m 1 guard 0 \
@@ -173,7 +173,7 @@ foreach side {-1 1} net {out_p out_n} {
     rect m1 [expr {$side * ($res_x + 2.5)}] [expr {$res_y - 0.15}] [expr {$side * $ring_x}] [expr {$res_y + 0.15}]
 }
 
-# Output caps: bottom plates on the vdd trunks, top plates up from the out trunks
+# Output caps with bottom plates on the vdd trunks and top plates up from the out trunks
 set island_y [expr {$cap_y - 12.85 - 1.7}]
 foreach side {-1 1} {
     set x [expr {$side * $cap_x}]

@@ -16,23 +16,30 @@ low VDSAT, since the vgq and vifb legs have 0.15 V at 1.08 V.
 MP0, 16 fingers: the diode for MN2's 50 uA.
 MP1, 160 fingers: 500 uA into ib_rep.
 MP2 to MP4, 16 fingers: 50 uA into each leg.
-MP5, 12 fingers: 37.5 uA into the vgq leg.} 400 -820 0 0 0.22 0.22 {}
+MP5, 24 fingers: 75 uA into the vgq leg, which charges about
+6 pF on vgq at power-up; at 37.5 uA ct overshot by 26 mV
+while vgq was still rising (doc/failures.md).} 400 -820 0 0 0.22 0.22 {}
 T {MPR: 1:11.3 replica of a 1248 um bleeder, 108 uA, so
 the bleeders carry 1.22 mA at tt. R2 (about 2.1 kohm) drops
 0.23 V between drain and gate, so its VDS is near the bleeders'
 0.28 V and it stays saturated at fast_cold.} 400 -400 0 0 0.22 0.22 {}
-T {MLO: the LO tail's unit, 50 uA.
+T {MLO: the LO tail's unit, 50 uA in two 4 um fingers, half the
+first cut's density, for a lower tail VDSAT.
 MIF: 1:10 of each IF sink, 50 uA.} 800 -400 0 0 0.22 0.22 {}
-T {MFR: 1:10 follower replica. MSB is narrow and runs in
+T {MFR: 1:10 follower replica. MSB, 0.7 um, is narrow and runs in
 triode with its gate at vifb. It puts ifx, and so the
-follower outputs, about 0.12 V above the sink VDSAT,
-and leaves MP4 saturated at slow_hot.} 1250 -400 0 0 0.22 0.22 {}
-T {MQR: a 64 um quad device cut to 1:20, at 37.5 uA.
-MGB is a narrow M1 in triode with its gate at vgq.
+follower outputs, about 0.13 V above the sink VDSAT,
+for 65 mV of sink margin at the IF trough at fast_cold,
+and leaves MP4 15 mV in saturation at slow_hot.} 1250 -400 0 0 0.22 0.22 {}
+T {MQR: a 64 um quad device cut to 1:10, at 75 uA.
+MGB, 0.75 um, is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus about 40 mV, low enough that MP5
-stays saturated at 1.08 V.} 1600 -400 0 0 0.22 0.22 {}
-T {C1 to C3: decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
+stays saturated at 1.08 V (6 mV at slow_hot, the
+least of the bias legs) while the LO tail keeps 88 mV.} 1600 -400 0 0 0.22 0.22 {}
+T {C1, C2: decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
+vgq has none: the LO buffer's bias resistors already hang
+about 5.8 pF on it, and less there settles it sooner.
 Keeps LO common mode off the bias lines.} 400 0 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -520 0 0 {name=p2 lab=vss}
@@ -101,7 +108,7 @@ C {devices/lab_pin.sym} 1270 -630 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1230 -600 0 0 {name=l44 lab=pref}
 C {devices/lab_pin.sym} 1270 -570 0 1 {name=l45 lab=vifb}
 C {devices/lab_pin.sym} 1270 -600 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -630 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pref}
 C {devices/lab_pin.sym} 1470 -570 0 1 {name=l49 lab=vgq}
@@ -114,12 +121,12 @@ C {devices/lab_pin.sym} 470 -260 0 1 {name=l54 lab=vdd}
 C {sg13g2_pr/rppd.sym} 600 -260 0 0 {name=R2 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -290 0 0 {name=l55 lab=bpdrain}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l56 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 870 -290 0 1 {name=l57 lab=vbn_lo}
 C {devices/lab_pin.sym} 830 -260 0 0 {name=l58 lab=vbn_lo}
 C {devices/lab_pin.sym} 870 -230 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 870 -260 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -260 0 0 {name=MIF l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -260 0 0 {name=MIF l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -290 0 1 {name=l61 lab=vbn_if}
 C {devices/lab_pin.sym} 1030 -260 0 0 {name=l62 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l63 lab=vss}
@@ -129,17 +136,17 @@ C {devices/lab_pin.sym} 1270 -290 0 1 {name=l65 lab=vifb}
 C {devices/lab_pin.sym} 1230 -260 0 0 {name=l66 lab=vifb}
 C {devices/lab_pin.sym} 1270 -230 0 1 {name=l67 lab=ifx}
 C {devices/lab_pin.sym} 1270 -260 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -140 0 0 {name=MSB l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -140 0 0 {name=MSB l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -170 0 1 {name=l69 lab=ifx}
 C {devices/lab_pin.sym} 1230 -140 0 0 {name=l70 lab=vifb}
 C {devices/lab_pin.sym} 1270 -110 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1270 -140 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -290 0 1 {name=l73 lab=vgq}
 C {devices/lab_pin.sym} 1630 -260 0 0 {name=l74 lab=vgq}
 C {devices/lab_pin.sym} 1670 -230 0 1 {name=l75 lab=gqx}
 C {devices/lab_pin.sym} 1670 -260 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -170 0 1 {name=l77 lab=gqx}
 C {devices/lab_pin.sym} 1630 -140 0 0 {name=l78 lab=vgq}
 C {devices/lab_pin.sym} 1670 -110 0 1 {name=l79 lab=vss}
@@ -150,6 +157,3 @@ C {devices/lab_pin.sym} 450 150 0 0 {name=l82 lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 600 120 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l83 lab=vifb}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 120 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 750 90 0 0 {name=l85 lab=vgq}
-C {devices/lab_pin.sym} 750 150 0 0 {name=l86 lab=vss}

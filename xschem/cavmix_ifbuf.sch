@@ -14,7 +14,7 @@ T {M1, M2: 80 um x 0.13 um, 40 fingers of 2 um, 0.5 mA each.
 Low current density keeps Vgs near 0.55 V, so vifb stays
 under 0.9 V at slow_cold. Gain 0.81 into the bench load,
 limited by the body effect.} 100 -820 0 0 0.22 0.22 {}
-T {M3, M4: 320 um x 1 um, 80 fingers of 4 um, 0.5 mA each.
+T {M3, M4: 400 um x 1 um, 100 fingers of 4 um, 0.5 mA each.
 1:10 copies of the vbn_if diode in the bias block.
 Wide for a low VDSAT at the IF trough at fast_cold.
 L = 1 um keeps the current within 6 % of 0.5 mA over the corners.} 100 -460 0 0 0.22 0.22 {}
@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} 400 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 360 -600 0 0 {name=l14 lab=gate_n}
 C {devices/lab_pin.sym} 400 -570 0 1 {name=l15 lab=if_n}
 C {devices/lab_pin.sym} 400 -600 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=1u w=400u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l17 lab=if_p}
 C {devices/lab_pin.sym} 160 -320 0 0 {name=l18 lab=vbn_if}
 C {devices/lab_pin.sym} 200 -290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 200 -320 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=1u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -320 0 0 {name=M4 l=1u w=400u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 -350 0 1 {name=l21 lab=if_n}
 C {devices/lab_pin.sym} 360 -320 0 0 {name=l22 lab=vbn_if}
 C {devices/lab_pin.sym} 400 -290 0 1 {name=l23 lab=vss}

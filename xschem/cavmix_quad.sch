@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Switching quad} 0 -720 0 0 0.5 0.5 {}
-T {Drawn in common centroid as D A B B A D, where A is the pair fed from cs_p.} 0 -670 0 0 0.25 0.25 {}
+T {Drawn in common centroid (layout/cavmix_quad.tcl): four rows of eight four-finger units, ABCDDCBA, BDACCADB, CADBBDAC and DCBAABCD, where A to D are M1 to M4.} 0 -670 0 0 0.25 0.25 {}
 T {M1 to M4: 64 um x 0.13 um, 32 fingers of 2 um.
 The sizing run's width (runs/sizing.txt): its LO optimum at
 2.0 mA is 0.61 V, above the 0.44 V that the buffer delivers.
