@@ -1,6 +1,7 @@
 """Tone amplitudes and mixer figures from ngspice transient records."""
 
 import argparse
+import dataclasses
 import io
 import math
 import os
@@ -90,7 +91,7 @@ PLANS = {
         }, 20e6),
     ),
     "iip2": Plan(
-        start=30e-9,
+        start=100e-9,
         length=100e-9,
         output=with_grid({
             "fund_low": 40e6,
@@ -117,6 +118,10 @@ PLANS = {
         vectors=("v(xdut.lo_qp)", "v(xdut.lo_qn)"),
     ),
 }
+
+# The long two-tone deck runs the same stimulus to 230 ns, and this plan reads
+# its last 50 ns, after 150 ns more of settling than the two-tone plan.
+PLANS["twotone_long"] = dataclasses.replace(PLANS["twotone"], start=180e-9)
 
 PORT = ("v(port_p)", "v(port_n)")
 COHERENCE = 1e-6
@@ -337,6 +342,7 @@ def lobuf_figures(record, plan, p_in_dbm):
 FIGURES = {
     "convert": convert_figures,
     "twotone": twotone_figures,
+    "twotone_long": twotone_figures,
     "iip2": iip2_figures,
     "lo_leak": lo_leak_figures,
     "lobuf": lobuf_figures,

@@ -25,15 +25,17 @@ configuration, which prints every figure at each corner.
      - The bleeder gate comes from a replica leg in the bias block, so bleeder and pair
        currents are ratios of one reference.
      - headroom bench at every corner: ``rl_drop_v``, and the rows ``bleeder_headroom``
-       (pending, 14 mV at slow_hot) and ``pair_current``.
+       (met, 86.6 mV at slow_hot against 80 mV, and with eight seeds at typical) and
+       ``pair_current``.
    * - DR-2
      - high
      - A 400 ohm LO buffer load against 180 to 350 fF gave a pole at 1.1 to 2.2 GHz, so the
        quad saw 0.22 to 0.34 V of LO instead of the 0.4 V that the analysis assumed.
      - The LO buffer is sized against its real load, and the analysis takes the amplitude
        measured at the quad gates.
-     - Row ``lo_drive`` on the lobuf bench at every corner (the whole mixer as load; pending,
-       374 mV at slow_hot). The sizing run takes its LO amplitude from that bench at typical.
+     - Row ``lo_drive`` on the lobuf bench at every corner (the whole mixer as load, with the
+       drawn quad extracted; met, 495 mV at slow_hot). The sizing run takes its LO amplitude
+       from that bench at typical.
    * - DR-3
      - high
      - With DC coupling the quad gates sat at 0.88 V at slow_cold where the stack needed
@@ -48,9 +50,9 @@ configuration, which prints every figure at each corner.
        0.47 V, and 7 % high while the LO switched.
      - A 1:8 replica of M1 under a 1:8 copy of a conducting quad pair, gate at vgq, with the
        diode taken from the top drain.
-     - convert bench prints ``pair_p_ma`` and ``pair_n_ma`` while the LO runs, and the row
-       ``pair_current`` holds the headroom bench's ``pair_error_pct`` within 10 % at every
-       corner.
+     - The row ``pair_current`` holds the headroom bench's ``pair_error_pct`` (the pair's
+       current averaged while the LO runs) within 10 % at every corner and with eight seeds at
+       typical.
    * - DR-5
      - high
      - Adding C_cs after the Fourier step gives a linear term only, so the predicted IM3 fell
@@ -76,12 +78,15 @@ configuration, which prints every figure at each corner.
      - ss with high rppd and ff with low rppd cancel in gain; ss at 85 C with low rppd gave
        1.7 dB less gain than the old slow corner.
      - The locked corners cross them: slow_hot has bcs passives and fast_cold wcs.
-     - All four corners run in CI. The remaining crossings are not run yet.
+     - All four corners run in CI. Seven crossings outside them run from ``make crossings``
+       (runs/crossings.md); see FC-7.
    * - DR-8
      - medium
      - Dropping a drawn block's wire loads could hide what its layout adds.
      - Each net's estimate is split into block shares and the top routing's share.
-     - The split is in the top level. Nothing is drawn yet, so no extraction is compared.
+     - The split is in the top level; the drawn blocks' shares are gone and the top's stay.
+       runs/extraction.md compares the extracted capacitance of rf, cs, ct, lo_q and out with
+       the shares it replaced.
    * - DR-9
      - medium
      - The noise budget left out the bleeders, whose gm exceeds the pair's.
@@ -94,3 +99,96 @@ configuration, which prints every figure at each corner.
      - Followers carry 0.5 mA a side.
      - twotone bench at every corner. The IF buffer's own IM3 from a block run is not
        recorded yet.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed at the four locked corners. The findings, with the test or
+run that now covers each. Figures are from the ``signoff run`` of 2026-12-25 on the extracted
+core (transconductor, quad and load from Magic's extraction, the other blocks as schematics)
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - high
+     - IIP3 short at every corner (+1.18 dBm at best, -0.09 at slow_cold); 4.8 dB of gain
+       spread; bleeders 14 mV from triode at slow_hot.
+     - Wider bleeders with a lower replica ratio, output caps to vdd, LO buffer loads raised,
+       bias legs resized (runs/iip3_attempts.md, attempts 4 and 5).
+     - Row ``iip3`` at every corner: +5.62 / +3.78 / +4.46 / +5.24 dBm (typical, slow_cold,
+       slow_hot, fast_cold), with gain 6.47 dB at slow_hot. Not closed: the aim of +5 dBm at
+       the worst corner, which needs the gain spread (3.5 dB) narrowed.
+   * - FC-2
+     - high
+     - ct_settles could not fail: a 300 ns deck judged against its own last 50 ns, ct alone.
+     - The powerup deck runs 3 us against levels from a 1.5 us steady run and watches ct, vgq,
+       vbp, vifb, vbn_lo and vbn_if in 20 ns means. It found vgq still 3 % low after 3 us and
+       then ct overshooting by up to 26 mV; both were mended (doc/failures.md).
+     - Rows ``ct_settles``, ``bias_settles`` and ``ct_no_ringing`` at every corner.
+       ``make slow_start`` (runs/slow_start.txt) reruns the deck with 100 pF and 1 nF DC
+       blocks: ct settles in 460 ns with 100 pF, so that old case no longer fails, and
+       ct_settles fails with 1 nF.
+   * - FC-3
+     - high
+     - The vgq leg's PMOS in triode at 1.08 V, the vifb leg at slow_hot, vbp cascode at 3 to
+       6 mV.
+     - PMOS mirror at low density (8 um x 1 um fingers), shortened vgq and vifb stacks, the vgq
+       leg at 75 uA.
+     - Row ``bias_legs_saturated``: the least VDS - VDSAT of every bias leg, 5.8 mV at
+       slow_hot (the vgq leg's PMOS), 30 to 37 mV elsewhere.
+   * - FC-4
+     - high
+     - Replicas judged without mismatch; eight seeds put the pair up to 11.9 % high.
+     - 1:4 transconductor replica (MR1 16.8 um), wider bleeder replica.
+     - Rows ``pair_current_seeds``, ``pair_saturated_seeds``, ``quad_headroom_seeds`` and
+       ``bleeder_headroom_seeds``, eight fixed seeds at typical: pair -1.2 to +4.6 %, margins
+       at least 16 mV, 108 mV and 111 mV.
+   * - FC-5
+     - medium
+     - The bleeder replica in triode at fast_cold, the bleeders 9 % high.
+     - Replica resized with the bleeders (1:11.3) and its drain resistor lengthened.
+     - Rows ``bleeder_headroom`` and ``bias_legs_saturated`` (the replica MPR is one of the
+       legs) at every corner.
+   * - FC-6
+     - high
+     - lo_p peaked at 1.43 V at fast_cold from a 0.91 vdd common mode.
+     - The LO input is AC coupled inside the buffer and its gates are biased from vgq.
+     - Row ``lo_peak_voltage``: 1.247 V at fast_cold against 1.32 V.
+   * - FC-7
+     - high
+     - A crossing (ff, 1.08 V, 85 C, bcs) with 1.5 mV of bleeder margin and +0.66 dBm.
+     - ``make crossings`` runs the short benches and the two-tone deck at seven crossings
+       from crossings/cavmix_crossings.toml, outside CI.
+     - runs/crossings.md. The misses that it records stand in signoff/pending with their
+       figures; none is kept as a fifth corner yet.
+   * - FC-8
+     - medium
+     - The IF output folds back above -3 dBm.
+     - Explained: the IF followers clip first, and the transconductor's rectified current
+       pulls their AC-coupled gates down for about 150 ns (doc/failures.md).
+     - ``make compression`` (runs/compression.md). Not in the datasheet yet: the datasheet is
+       not written.
+   * - FC-9
+     - medium
+     - The IF output drifts inside the two-tone record; IIP2 moves with its drift fit.
+     - The IIP2 deck settles 100 ns before its record. The two-tone drift is not reduced at
+       its source: it comes from the pair current changing when the LO starts, through the
+       follower coupling network's 150 ns time constant, and the cures cost gain.
+     - ``make drift`` (runs/drift.md) reads the same records at 30 to 80 ns and 180 to 230 ns
+       at every corner; ``make iip2`` (runs/iip2.txt). Not closed: the late windows read the
+       IIP3 lower than the specification's window does.
+   * - FC-10
+     - high
+     - The analysis holds the quad's drains; +10.3 dBm predicted against +1.18 dBm.
+     - The series must take the output network.
+     - Not covered yet: the per-corner model and its row ``model_iip3`` stand in the pending
+       list.
+

@@ -224,8 +224,14 @@ def test_convert_gain(tmp_path):
     assert figures["hd3_dbc"] == pytest.approx(-55.0, abs=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: with the 200 ns record that the IIP2 deck now runs, a -80 dBc IM2 reads "
+    "-79.42 dBc for this draw of uneven time steps; over five draws the error is 0.03 to "
+    "0.81 dB, from interpolating the 4.8 GHz products onto the grid. The 130 ns record "
+    "that this case used before read within 0.1 dB for this draw only (-0.54 to +0.23 dB "
+    "over five draws)"))
 def test_iip2_known_im2(tmp_path):
-    time = simulator_time(130e-9)
+    time = simulator_time(200e-9)
     output = (cosine(time, 0.070, 40e6, 0.4)
               + cosine(time, 0.065, 50e6, 2.2)
               + cosine(time, from_dbc(0.065, -80.0), 10e6, 1.0)

@@ -9,7 +9,10 @@ resistor-loaded LO buffer sets the LO amplitude at the quad gates, and NMOS sour
 drive the IF load of 10 kohm differential with 2 pF a side. All bias comes from one 100 uA
 reference.
 
-This is the first cut: every block is a transistor schematic, nothing is drawn yet.
+The core, the transconductor (cavmix_gm), the switching quad (cavmix_quad, in common centroid)
+and the load with its bleeders (cavmix_load), is drawn in Magic Tcl scripts and simulated from
+its extraction; the LO buffer, IF buffer and bias stay transistor schematics. Layout pictures:
+doc/cavmix_gm.png, doc/cavmix_quad.png, doc/cavmix_load.png.
 
 ```
                 vdd ──────────────┬──────────────────────────────┐
@@ -29,52 +32,69 @@ This is the first cut: every block is a transistor schematic, nothing is drawn y
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | input | 100 uA reference current, sourced into the pin |
 | rf_p, rf_n | input | RF, 100 ohm differential, AC-coupled by the source |
-| lo_p, lo_n | input | LO at 2.400 GHz, 0 dBm, 100 ohm differential, AC-coupled by the source |
+| lo_p, lo_n | input | LO at 2.400 GHz, 0 dBm, 100 ohm differential (50 ohm a side to vss), AC-coupled by the source and again inside |
 | if_p, if_n | output | IF, into 10 kohm differential and 2 pF a side |
 
 ## Results
 
-All figures come from the schematic (transistors with estimated wire loads) in one run of
-`signoff run signoff/cavmix.toml` on 2026-12-24, read from its spec/values.csv. The limit is
-the specification's. Rows whose limit is not met stand in signoff/pending.
+Figures from `signoff run signoff/cavmix.toml` on 2026-12-25 (its spec/values.csv). The
+transconductor, quad and load come from Magic's extraction (capacitance only, parallel fingers
+merged by tools/merge_fingers.py), the other three blocks from their schematics; signoff labels
+every such row "on the schematic" because three leaves are schematics. The limit is the
+specification's; rows not met, and parts not built, stand in signoff/pending.
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | Limit |
-|---|---|---|---|---|---|
-| Conversion gain, single tone (dB) | 9.17 | 10.25 | 6.27 | 11.06 | at least 6 |
-| Conversion gain, two-tone run (dB) | 9.05 | 10.10 | 6.16 | 10.93 | at least 6 |
-| IIP3 (dBm) | +1.18 | -0.09 | +0.82 | +0.99 | at least +2, **not met** |
-| S11, 2.3 to 2.5 GHz, worst (dB) (1) | -25.7 | -23.4 | -24.0 | -23.2 | at most -10 |
-| LO at the IF output, worst of 16 seeds (mV) | 2.22 | | | | at most 3 |
-| Supply power (mW) | 10.49 | | | | at most 16 |
-| IIP2, worst of 4 seeds (dBm) | +39.9 | | | | at least +40, stretch, **not met** |
-| Noise figure | not built | | | | at most 12 dB, stretch |
-| Model IIP3 error | not built | | | | at most 2 dB |
-
-(1) From `signoff sim signoff/cavmix.toml sparam` at each corner on 2026-12-24, after the
-bench's S11 was corrected (doc/failures.md); the other rows come from the `signoff run`.
+| Figure | typical | slow_cold | slow_hot | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, single tone (dB) | 8.83 | 9.54 | 6.74 | 10.41 | at least 6 | extracted core |
+| Conversion gain, two-tone run (dB) | 8.49 | 9.12 | 6.47 | 9.98 | at least 6 | extracted core |
+| IIP3 (dBm) | +5.62 | +3.78 | +4.46 | +5.24 | at least +2 | extracted core |
+| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.8 | -23.2 | -22.6 | at most -10 | extracted core |
+| LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | at most 3 | extracted core |
+| Supply power (mW) | 11.07 | | | | at most 16 | extracted core |
+| IIP2, worst of 4 seeds (dBm) | +29.4 | | | | at least +40, stretch, **not met** | extracted core |
+| Noise figure | not built | | | | at most 12 dB, stretch | |
+| Model IIP3 error | not built | | | | at most 2 dB | |
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
 slow_hot (ss, 1.08 V, 85 C, passives bcs) and fast_cold (ff, 1.32 V, -20 C, passives wcs). The
-same run also judges the plan's headroom stack, the LO drive, the power-up of the replica loop
-and the simulator's two-tone floor; runs/bench_times.md has each bench's run time, and
-runs/iip3_attempts.md the IIP3 attempts so far.
+same run judges the project's own rows: the headroom stack at every corner and with eight
+mismatch seeds at typical, the margin of every bias leg, the highest LO voltage, the LO drive,
+the power-up of every bias net and the simulator's two-tone floor. Each block's configuration
+(signoff/cavmix_gm.toml, cavmix_quad.toml, cavmix_load.toml) passes DRC and LVS and converts at
+every corner with that block extracted; the quad's carries a planted layout fault.
+
+Recorded runs outside CI, each in runs/ with its date:
+
+| Run | What it shows |
+|---|---|
+| `make drift` (runs/drift.md) | the two-tone records read after 180 ns: IIP3 +4.46 / +2.71 / +3.85 / +4.23 dBm, 0.6 to 1.2 dB under the specification's 30 to 80 ns window, still over +2 dBm |
+| `make crossings` (runs/crossings.md) | seven crossings outside the locked corners; three rows missed there, listed in signoff/pending |
+| `make compression` (runs/compression.md) | input P1dB -7.8 dBm available at typical; the output peaks at 555 mV at 0 dBm and folds back to 364 mV at +6 dBm |
+| `make slow_start` (runs/slow_start.txt) | the power-up bench with 100 pF and 1 nF DC blocks; ct settles in 460 ns and in over 3 us |
+| `make iip2` (runs/iip2.txt) | IIP2 +29.5 to +31.1 dBm over four seeds, after 100 ns of settling |
+| runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
+| runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core |
 
 ## Setting up and running
 
 The project needs the sign-off tool `signoff`, ngspice 45 with the kit's OSDI models, xschem,
-the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. `make setup` installs the rest (make,
-patch, numpy and pytest). Two commands do everything on a fresh machine:
+Magic, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. `make setup` installs the rest
+(make, patch, numpy, pytest and the klayout module for the rule script). Two commands do everything on a fresh machine:
 
 ```
 make setup signoff     # builds the netlists from xschem and runs the sign-off
 make setup check       # the tests, then the sign-off of every configuration in signoff/
 ```
 
-`make check` is the test command that CI runs. Only the last line SIGNOFF PASS of `signoff` is
-signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is
-the state of this first cut.
+`make check` is the test command that CI runs: the unit tests, `make rules` (tools/rules.py, the
+project's own measurement of the kit's LU.b and wide-metal spacing rules on each drawn block),
+then the sign-off of every configuration. Only the last line SIGNOFF PASS of `signoff` is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Other targets: `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
+`make layout` runs each script in layout/ through Magic into build/gds/, then extracts each block
+with `signoff extract layout/extract.toml CELL` and merges its fingers into build/merged/, the
+netlists that the sign-off simulates. Other targets: `make crossings`, `make compression`,
+`make drift` and `make slow_start` (above), `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
 `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
 and `make lo_sweep` runs the LO buffer and the two-tone bench at four LO source levels into
 runs/lo_sweep.txt.
@@ -85,6 +105,9 @@ runs/lo_sweep.txt.
 |---|---|
 | xschem/ | the six leaf schematics, with the reason for each size beside its device |
 | spice/cavmix.spice | the hand-written top level with the estimated wire loads |
+| layout/ | the Magic Tcl scripts of the three drawn blocks, and the extraction configuration |
+| crossings/ | the crossing corners' configuration and limits, and the table writer, outside CI |
+| tools/ | the netlister, the rule script, the finger merge, the EXTBlock fix and the layout PNG writer |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
 | cavmix/ | the device fits, the time-varying power series, the sizing maps and the tone extractor |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |

@@ -59,6 +59,11 @@ the quad reaches +8.9 dBm, close to the prediction. Widening the quad to the ana
 and doubling the bleeder width gave 1.9 dB. The row stays pending; the next step is the output
 network.
 
+Later: the corners were closed on the schematic by sizes alone (runs/iip3_attempts.md, attempt
+4): wider bleeders with a lower replica ratio, output caps to vdd, bias legs out of triode and
+a 1:4 transconductor replica, +3.66 dBm at the worst corner. See also the replica centring trap
+below.
+
 ## LO drive lost with the wider quad
 
 The LO buffer was sized against the 24 um quad and delivered 0.49 V at typical and 0.42 V at
@@ -66,11 +71,27 @@ slow_hot. The 64 um quad adds about 80 fF to each LO net, and the buffer now del
 typical and 0.37 V at slow_hot, under the 0.4 V of the plan. The sizing run now takes the 0.44 V
 measured by the lobuf bench. The buffer is not resized yet, so the lo_drive row is pending.
 
+Later: loads 30 % higher (3.3 um) restored 468 mV at slow_hot on the schematic. Drawing the quad
+then added 40 fF to each LO net (runs/extraction.md) and the LO fell to 410 mV at slow_hot on the
+extracted core, with 6.07 dB of gain. Loads of 3.9 um and a 3.2 mA tail brought it back.
+
 ## Power-up slowed by the bench's DC blocks
 
 The first power-up runs showed ct rising at 1.3 V/us and still moving at 300 ns. The replica's
 250 uA was charging the bench's 100 pF DC blocks through the two 50 ohm match resistors, not
 the 3.5 pF of ct. The DC blocks are now 20 pF (3.3 ohm at 2.4 GHz), and ct settles within 1 % in about 200 ns with under 1 mV of overshoot at every corner.
+
+Later: the first cut's power-up deck stopped at 300 ns and took its settled level from its own
+last 50 ns, so it could not fail. The new deck runs 3 us and takes each level from a steady run.
+It showed vgq 3 % low after 3 us: the LO buffer's input common mode came from vgq through
+45 kohm, which charged the bench's 20 pF DC blocks through the 50 ohm terminations, a time
+constant near 1.8 us fed by a 37.5 uA leg. The LO input is now AC coupled inside the buffer
+(1.9 pF cap_cmim, gates biased from vgq through 22 kohm, terminations to vss). Then ct overshot
+its level by 17 to 26 mV at every corner: the replica stack's cascode takes its gate from vgq,
+and while vgq was still rising through the 6 pF that the LO buffer's bias resistors and a
+decoupling cap hung on it, MR1 was pushed towards triode and ct rose to carry the replica's
+current. Doubling the vgq leg to 75 uA and removing the 1.4 pF decoupling cap on vgq brought the
+overshoot to 1.5 to 3.4 mV (scratch runs of the powerup bench at slow_hot and slow_cold).
 
 ## Replicas left at the old quad size
 
@@ -103,3 +124,66 @@ through the source's 50 ohm, and reads -23.2 to -25.7 dB over the corners (`sign
 sparam`, 2026-12-24). The capacitive part is about 130 fF a side in parallel, the order of the
 transconductor's gates and the estimated wire. runs/bench_times.md was recorded before the fix
 and still shows the old figure.
+
+## Bias legs in triode at 1.08 V
+
+At both 1.08 V corners the first cut's vgq leg PMOS had 75 mV of VDS against 141 mV of VDSAT, so
+vgq followed vdd rather than the replica; the vifb leg was in triode at slow_hot, the bleeder
+replica at fast_cold, and the LO buffer's input common mode of 0.91 vdd put 1.43 V on lo_p at
+fast_cold. The PMOS mirror moved to 8 um x 1 um fingers at low density, the NMOS mirror to narrow
+mirror devices under wide cascodes, the LO buffer's common mode to vgq, and each leg was sized
+from its VDS - VDSAT at every corner. The headroom bench now prints the least margin of every
+bias leg (row bias_legs_saturated) and the highest voltage on the LO buffer and quad (row
+lo_peak_voltage). At 1.08 V the legs still share a few tens of millivolts: raising vgq helps the
+LO tail and the pair but takes the vgq leg's PMOS out of saturation at slow_hot, where it keeps
+6 mV.
+
+## Replica centring trap
+
+Copy Da of runs/iip3_attempts.md centred the transconductor replica's current on 2.0 mA. That
+cut the pair current by 5 % while the bleeders kept theirs, so RL's share fell by a quarter and
+the bleeders ran into triode at both 1.08 V corners, costing 2.6 dB of IIP3 there. The fix is to
+move the bleeder current with the pair's, by the bleeder replica's ratio, never one alone.
+
+## Probes by device name on the extracted core
+
+The convert bench read the pair current from `@n.xdut.xgm.xm1...`. Magic's extraction names
+each finger as its own device (X0, X1, ...), so on the drawn transconductor that probe was void
+and the sign-off voided every convert run. The pair current is now the headroom bench's, which
+finds the pair, the quad, the bleeders and the bias legs by their nets in the netlist that it is
+given, so it reads the schematic and the extracted core alike.
+
+## Merged fingers with ng read 0.4 dB too much gain
+
+To cut the extracted core's run time, the first merge summed each block's parallel fingers into
+one wide device with ng fingers. It read 8.69 dB at typical where Magic's per-finger netlist
+reads 8.30 dB: the kit divides the gate's outer fringe capacitance by ng, so the wide device had
+about a third less gate capacitance (runs/extraction.md). The merge now writes one finger-sized
+device with m equal to the finger count, which reads the per-finger figures to four digits.
+
+## Stacked vias under the minimum metal area
+
+The first drawn transconductor failed the kit's minimum-area rules on Metal2 to Metal4 where a
+gate or drain riser climbed through a via stack with nothing but the via's landing on each
+level. The layout scripts now put a pad of the minimum area on each metal between stacked vias.
+
+## IF output folds back in compression
+
+Above -3 dBm the IF output falls instead of clipping (runs/compression.md). The IF followers sit
+at 0.27 V, so they clip first; the transconductor's rectified current then pulls the quad's
+drains down by up to 0.36 V, and that step reaches the follower gates through their 3 pF
+coupling caps at once but returns through the 50 kohm bias resistors with a time constant near
+150 ns, so during the convert deck's 15 to 40 ns record the followers sit 150 mV lower and their
+clipped swing shrinks with them. A 400 ns run at +6 dBm recovers to within 0.3 dB of the peak
+output, so the settled output limits rather than folds. The cure would be a faster or DC-coupled
+follower bias; the datasheet, not written yet, is to state the behaviour.
+
+
+## IIP2 fell from +39.9 to +29.5 dBm
+
+The first cut read +39.9 dBm at its worst seed (make iip2, 2026-12-24). After the corners repair
+and the drawn core it reads +29.5 to +31.1 dBm over the four seeds (make iip2, 2026-12-25, with
+100 ns of settling), and a scratch run of the schematic core gives +28.1 and +29.3 dBm for two
+seeds. The seeds differ by under 2 dB, so the IM2 is not mismatch but systematic in the circuit;
+its source has not been found. IIP2 is a stretch row and gates nothing; the row is printed as
+missed.

@@ -71,3 +71,54 @@ The best figure is +1.18 dBm at typical and the worst -0.09 dBm at slow_cold, 2.
 limit. The next step is in the output network: a higher output common mode with the bleeders kept
 in saturation, which the first cut cannot give at 1.08 V without cutting the gain at slow_hot,
 where it is only 0.2 dB above its own limit.
+
+## Attempt 4: the corners repair
+
+Scratch copies of the committed circuit, each edited in its netlists and run through the
+twotone and headroom decks at the four locked corners (`signoff sim signoff/cavmix.toml
+twotone headroom`, schematic). Each row adds to the one above it unless it says otherwise.
+Gain and IIP3 are given as typical / slow_cold / slow_hot / fast_cold.
+
+| Copy | Change | Gain dB | IIP3 dBm | Rows missed |
+|---|---|---|---|---|
+| A | bleeders 832 um with their replica scaled, RL 6.6 um, 0.9 pF cap_cmim from each output to vdd, LO buffer loads 20 % higher, vgq leg 25 % less current | 8.43 / 9.27 / 6.05 / 9.66 | +2.75 / +1.96 / +1.93 / +0.32 | iip3 at three corners, pair current 11 % at fast_cold, bleeder 28 mV at slow_hot |
+| Ca | NMOS mirror with narrow mirror devices and wide cascodes, PMOS mirror twice as wide at L = 0.5 um, MGB 0.35 um, MSB 0.75 um, replica drain resistor R2 8 um, IF sinks 240 um | 8.72 / 9.37 / 6.26 / 10.48 | +4.26 / +2.44 / +2.72 / +3.62 | pair current, bleeder, sink and LO tail headroom |
+| Cb | Ca with bleeders 1248 um | 8.65 / 9.27 / 6.27 / 10.35 | +4.58 / +2.78 / +3.22 / +3.82 | pair current 13.7 % at fast_cold, bleeder 61 mV at slow_hot, sink 45 mV at fast_cold, LO tail 27 mV at slow_hot |
+| Da | 1:4 replica with MR1 centred at 17.2 um, LO buffer common mode from vgq with 96 um inputs and a 224 um tail, IF sinks 320 um, RL 7.0 um, MGB 0.38 um | 8.45 / 8.90 / 6.15 / 10.09 | +3.06 / +1.10 / +1.01 / +3.71 | iip3 at two corners, bleeder 17 mV at slow_hot |
+| Ea | MR1 16.8 um, PMOS mirror at L = 1 um, RL 6.6 um, bleeder replica 1:12.2 | 8.35 / 9.09 / 6.23 / 9.89 | +4.65 / +3.36 / +3.15 / +4.67 | bleeder 51 mV at slow_hot |
+| Eb | Ea with the 1:13 replica of Cb | 8.17 / 8.88 / 5.97 / 9.73 | +3.45 / +2.29 / +1.68 / +3.87 | conversion gain and bleeder at slow_hot |
+| Fa | Ea with a 1:11.8 bleeder replica, LO buffer loads 3.3 um, MGB 0.4 um, MSB 0.75 um | 8.54 / 9.26 / 6.52 / 10.06 | +5.16 / +3.55 / +3.88 / +4.61 | bleeder 70 mV at slow_hot |
+| Fb | Fa with RL 6.8 um and a 1:12 replica | 8.69 / 9.40 / 6.66 / 10.20 | +4.94 / +3.31 / +3.70 / +4.34 | bleeder 67 mV at slow_hot |
+| Ga | Fa with a 1:11.3 bleeder replica (1.25 mA) | 8.60 / 9.33 / 6.59 / 10.12 | +5.40 / +3.66 / +4.12 / +4.77 | none |
+| Gb | Ga with MGB 0.38 um | 8.61 / 9.34 / 6.59 / 10.12 | +5.37 / +3.65 / +4.07 / +4.87 | none, but MP5 leaves saturation at slow_hot |
+
+Da shows the trap that DR-1 describes from the other side. Centring the replica cut the pair
+current by 5 % while the bleeders kept theirs, so RL's share of the current fell by a quarter and
+the bleeders ran into triode at both 1.08 V corners, costing 2.6 dB of IIP3 there. Every later step
+lowers the bleeder current instead, which both lifts the RL drop and improves IIP3.
+
+Ga is committed. The gain spread is still 3.5 dB (6.59 at slow_hot to 10.12 at fast_cold), so the
+worst corner sits at +3.66 dBm, short of the +5 dBm that a 2.5 dB spread would allow. Narrowing
+the spread needs a gain that tracks the rppd corner and is not attempted here.
+
+## Attempt 5: the drawn core
+
+The same decks with the transconductor, quad and load simulated from Magic's extraction
+(capacitance only, fingers merged by tools/merge_fingers.py; runs/extraction.md), the other
+three blocks from their schematics. Scratch copies as in attempt 4, through `signoff sim
+signoff/cavmix.toml convert twotone lobuf headroom`, 2026-12-25. Each row adds to the one
+above it.
+
+| Copy | Change | Gain dB | IIP3 dBm | Rows missed |
+|---|---|---|---|---|
+| Ga drawn | Ga with the three blocks extracted | single tone 8.30 / 9.17 / 6.07 / 9.96 | not run | LO drive 410 mV at slow_hot, gain margin 0.07 dB |
+| E2 | LO buffer loads 3.9 um (270 ohm), tail 64 copies (3.2 mA), LO input AC coupled inside the buffer | two-tone 8.43 / 9.08 / 6.42 / 9.93 | +5.49 / +3.58 / +4.50 / +4.63 | sink 49.6 mV at fast_cold |
+| E6 | IF sinks 400 um with their diode 40 um, MSB 0.7 um | as E2 | as E2 | ct overshoot 17 to 26 mV at power-up |
+| E8 | vgq leg at 75 uA (MP5 24 fingers, MQR 6.4 um, MGB 0.8 um), no decoupling cap on vgq | not run | not run | LO tail 39 mV at slow_hot |
+| E11 | LO tail unit at half density (MLO two 4 um fingers, tail 128 fingers) | not run | not run | none; pair margin 7 mV at fast_cold |
+| E12 | MGB 0.75 um | two-tone 8.49 / 9.12 / 6.47 / 9.98 | +5.62 / +3.78 / +4.46 / +5.24 | none |
+
+E12 is committed; its two-tone figures are those of the full `signoff run` of 2026-12-25 on the
+extracted core. The worst corner is +3.78 dBm at slow_cold, 1.78 dB over the limit, and slow_hot
+keeps 0.47 dB of gain margin. runs/drift.md reads the same records later and finds the IIP3
+lower once the IF coupling network has settled.
