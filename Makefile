@@ -45,7 +45,7 @@ rules: layout
 	test -n "$(GDS)" || { echo "no drawn block in layout/" >&2; exit 1; }
 	$(PYTHON) tools/rules.py $(GDS)
 
-sizing:
+sizing: netlist layout
 	$(PYTHON) -m cavmix.sizing
 
 test: netlist

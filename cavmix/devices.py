@@ -39,8 +39,38 @@ def cs_wire_shares(netlist=TOP_NETLIST):
     return sides["p"]
 
 
-CS_WIRE_SHARES = cs_wire_shares()
-CS_WIRE = sum(CS_WIRE_SHARES.values())
+# Blocks drawn and extracted whose wiring reaches the common-source nodes. Once a block is drawn
+# its share leaves the top level and its extracted netlist (make layout) carries the wiring.
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "merged"
+CS_BLOCKS = {"gm": "cavmix_gm", "quad": "cavmix_quad"}
+
+
+def extracted_cs_wire(cell, folder=EXTRACTED):
+    """Wiring capacitance on a cs node in a drawn block's extraction: every capacitor from cs_p,
+    to whichever net, counted as to ground (the mean of the cs_p and cs_n sums)."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: run make layout for the drawn {cell}")
+    sums = {"cs_p": 0.0, "cs_n": 0.0}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cw"):
+            for net in sums:
+                if net in words[1:3]:
+                    sums[net] += float(words[3])
+    if sums["cs_p"] <= 0.0 or abs(sums["cs_p"] - sums["cs_n"]) > 0.1 * sums["cs_p"]:
+        raise ValueError(f"{path}: cs_p and cs_n wiring do not match: {sums}")
+    return 0.5 * (sums["cs_p"] + sums["cs_n"])
+
+
+def cs_wire(netlist=TOP_NETLIST, folder=EXTRACTED):
+    """Wire load on each cs node by share: the top level's estimates, and the extraction of each
+    block that has no estimate left there."""
+    shares = cs_wire_shares(netlist)
+    for short, cell in CS_BLOCKS.items():
+        if short not in shares:
+            shares[f"{short} extracted"] = extracted_cs_wire(cell, folder)
+    return shares
 
 # fit window and weights
 FLOOR_CURRENT = 2e-8
@@ -424,7 +454,7 @@ class NodeCapacitance:
         return self.transconductor + self.switch_on + self.switch_off + self.wire
 
 
-def common_source_capacitance(transconductor, switch, pair_current, wire=CS_WIRE,
+def common_source_capacitance(transconductor, switch, pair_current, wire,
                               section="mos_tt", temperature=27.0):
     """C_cs from the PSP operating points, with one switch on and its partner off.
 
@@ -478,7 +508,7 @@ def main():
         print(f"  d{order}I/dV{order}  fit {float(a):>11.4g}   sweep {float(b):>11.4g}")
 
     node = common_source_capacitance(pair, devices["quad"], args.pair_current,
-                                     section=section, temperature=temperature)
+                                     sum(cs_wire().values()), section=section, temperature=temperature)
     print(f"\nC_cs = {node.total * 1e15:.1f} fF (M1 {node.transconductor * 1e15:.1f}, switch on "
           f"{node.switch_on * 1e15:.1f}, switch off {node.switch_off * 1e15:.1f}, wire {node.wire * 1e15:.1f})")
 

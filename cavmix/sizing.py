@@ -32,20 +32,20 @@ QUICK_SEARCH_STEP = 0.05
 
 FIT_CURRENT = 2.5e-3
 NOMINAL_CURRENT = 2.0e-3
-WIRE_CAPACITANCE = devices.CS_WIRE
 POINTS = 96
 QUICK_POINTS = 64
 FINAL_POINTS = 128
 
 # LO fundamental at lo_qp - lo_qn, V peak differential, from the lobuf bench at typical with the
-# 64 um quad as its load (signoff sim signoff/cavmix.toml lobuf --corner typical: lo_q_mv = 437.94).
-LO_DELIVERED = 0.438
+# drawn 64 um quad as its load (signoff run signoff/cavmix.toml, 2026-12-25: lo_q_mv = 562.63).
+LO_DELIVERED = 0.563
 LO_MEASURED_QUAD_UM = 64
 
-# Other quad widths change the LO nets' load, about 250 fF each with the measured quad. We scale
+# Other quad widths change the LO nets' load, about 290 fF each with the drawn quad (250 fF on
+# the schematic, and 40 fF of extracted wiring, runs/extraction.md). We scale
 # the delivered amplitude as a single pole at 1.5 f_LO with that load, the slowest pole that the
 # buffer is allowed, so the scaling is pessimistic for wide quads until each width is measured.
-LO_NET_LOAD = 250e-15
+LO_NET_LOAD = 290e-15
 LO_POLE_RATIO = 1.5
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,7 +68,7 @@ class DesignPoint:
 
 # The point that the schematics hold. The recorded typical run picks 1.6 mA at this width and LO;
 # the schematics keep 2.0 mA for gain, and a run prints whether the two agree.
-DESIGN = DesignPoint(quad_width_um=64, pair_current=2.0e-3, lo_amplitude=0.438)
+DESIGN = DesignPoint(quad_width_um=64, pair_current=2.0e-3, lo_amplitude=LO_DELIVERED)
 
 
 def delivered_amplitude(measured, quad_gate, measured_quad_gate):
@@ -104,7 +104,7 @@ class CornerSetup:
         raise ValueError(f"unknown transconductor series {source!r}")
 
 
-def prepare(corner, widths, wire=WIRE_CAPACITANCE, gm_series="fit"):
+def prepare(corner, widths, wire, gm_series="fit"):
     name, section, temperature = devices.corner_settings(corner)
     transconductor = devices.fit_device(devices.transconductor_geometry(), FIT_CURRENT, section, temperature)
     switches, capacitance = {}, {}
@@ -370,7 +370,7 @@ def point_report(setup, width, current, amplitude, points=FINAL_POINTS):
     }
 
 
-def predicted_iip3(corner, point=DESIGN, wire=WIRE_CAPACITANCE, gm_series="fit", points=FINAL_POINTS):
+def predicted_iip3(corner, wire, point=DESIGN, gm_series="fit", points=FINAL_POINTS):
     """IIP3 of transconductor and quad at one corner and design point, in dBm."""
     setup = prepare(corner, [point.quad_width_um], wire, gm_series)
     return evaluate(setup.gm_device(), setup.switches[point.quad_width_um].fit, point.pair_current,
@@ -384,8 +384,9 @@ def main(argv=None):
                         choices=tuple(devices.CORNERS) + tuple(devices.CORNER_ALIASES))
     parser.add_argument("--lo-delivered", type=float, default=LO_DELIVERED,
                         help="LO amplitude that the buffer delivers at the quad gates, V peak differential")
-    parser.add_argument("--wire-ff", type=float, default=WIRE_CAPACITANCE * 1e15,
-                        help="wire capacitance on each common-source node, fF")
+    parser.add_argument("--wire-ff", type=float, default=None,
+                        help="wire capacitance on each common-source node, fF (default: the top "
+                             "level's estimate and the drawn blocks' extraction)")
     parser.add_argument("--gm-series", choices=("fit", "sweep"), default="fit",
                         help="transconductor series from the fitted model or from the sweep itself")
     parser.add_argument("--quick", action="store_true", help="coarse map, printed only")
@@ -395,8 +396,10 @@ def main(argv=None):
     args = parser.parse_args(arguments)
     if not (math.isfinite(args.lo_delivered) and 0.0 < args.lo_delivered <= SEARCH_TOP):
         parser.error(f"--lo-delivered must lie in (0, {SEARCH_TOP}] V")
-    if not (math.isfinite(args.wire_ff) and args.wire_ff >= 0.0):
+    if args.wire_ff is not None and not (math.isfinite(args.wire_ff) and args.wire_ff >= 0.0):
         parser.error("--wire-ff must be zero or positive")
+    shares = devices.cs_wire()
+    wire = sum(shares.values()) if args.wire_ff is None else args.wire_ff * 1e-15
     output = args.output if args.output is not None else (None if args.quick else RECORD)
 
     started = time.time()
@@ -409,7 +412,7 @@ def main(argv=None):
     measured = args.lo_delivered
 
     reference = tuple(widths) if LO_MEASURED_QUAD_UM in widths else tuple(widths) + (LO_MEASURED_QUAD_UM,)
-    setup = prepare(args.corner, reference, args.wire_ff * 1e-15, args.gm_series)
+    setup = prepare(args.corner, reference, wire, args.gm_series)
     measured_gate = setup.capacitance[LO_MEASURED_QUAD_UM].lo_gate
     by_width = {width: delivered_amplitude(measured, node.lo_gate, measured_gate)
                 for width, node in setup.capacitance.items()}
@@ -432,8 +435,8 @@ def main(argv=None):
              "", "Drain-current fits"]
     lines += format_fits(setup)
     lines += ["", "Common-source node, at 2.0 mA, wire "
-              + " + ".join(f"{value * 1e15:g} fF {name}" for name, value in devices.CS_WIRE_SHARES.items())
-              + (" by default" if abs(args.wire_ff * 1e-15 - WIRE_CAPACITANCE) > 1e-18 else "")]
+              + (" + ".join(f"{value * 1e15:.1f} fF {name}" for name, value in shares.items())
+                 if args.wire_ff is None else f"{wire * 1e15:g} fF given")]
     lines += format_capacitance(setup, by_width)
     lines.append("LO gates: the quad's own load on each LO net, fF, without wire or buffer.")
     lines.append(f"A_d: delivered LO amplitude, {measured:.3f} V with the {LO_MEASURED_QUAD_UM} um quad, "

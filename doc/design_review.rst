@@ -106,7 +106,10 @@ Review of the first cut
 The first whole circuit was reviewed at the four locked corners. The findings, with the test or
 run that now covers each. Figures are from the ``signoff run`` of 2026-12-25 on the extracted
 core (transconductor, quad and load from Magic's extraction, the other blocks as schematics)
-unless a run is named.
+unless a run is named. The repairs changed sizes and the inside of the LO buffer (its input is
+now AC coupled and its gates biased from vgq, within the coupling caps and gate bias resistors
+that the plan gives that block); no block or port of the plan changed, so no fresh review of
+the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/failures.md).
 
 .. list-table::
    :header-rows: 1

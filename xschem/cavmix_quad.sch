@@ -7,9 +7,12 @@ E {}
 T {Switching quad} 0 -720 0 0 0.5 0.5 {}
 T {Drawn in common centroid (layout/cavmix_quad.tcl): four rows of eight four-finger units, ABCDDCBA, BDACCADB, CADBBDAC and DCBAABCD, where A to D are M1 to M4.} 0 -670 0 0 0.25 0.25 {}
 T {M1 to M4: 64 um x 0.13 um, 32 fingers of 2 um.
-The sizing run's width (runs/sizing.txt): its LO optimum at
-2.0 mA is 0.61 V, above the 0.44 V that the buffer delivers.
-In two-tone runs 64 um gave 1 to 2 dB more IIP3 than 24 um.} 0 -200 0 0 0.22 0.22 {}
+The first sizing run's width. Rerun with the drawn core's 0.56 V
+LO and 70 fF of extracted cs wiring (runs/sizing.txt), it picks
+40 um at 2.3 mA, 0.5 dB over 64 um at 2.0 mA (10.7 against
+10.2 dBm); the series leaves out the output network, which sets
+the transistors' IIP3, so the quad stays at 64 um, which gave
+1 to 2 dB more IIP3 than 24 um in two-tone runs.} 0 -200 0 0 0.22 0.22 {}
 T {MD1 to MD8: one finger at each end of the four rows,
 shorted to vss, so that every end unit sees a neighbour.} 840 -200 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -240 -560 0 0 {name=p1 lab=cs_p}

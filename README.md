@@ -51,7 +51,7 @@ specification's; rows not met, and parts not built, stand in signoff/pending.
 | S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.8 | -23.2 | -22.6 | at most -10 | extracted core |
 | LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | at most 3 | extracted core |
 | Supply power (mW) | 11.07 | | | | at most 16 | extracted core |
-| IIP2, worst of 4 seeds (dBm) | +29.4 | | | | at least +40, stretch, **not met** | extracted core |
+| IIP2, worst of 4 seeds, after 100 ns of settling (dBm) | +29.5 | | | | at least +40, stretch, **not met** | extracted core |
 | Noise figure | not built | | | | at most 12 dB, stretch | |
 | Model IIP3 error | not built | | | | at most 2 dB | |
 

@@ -113,6 +113,10 @@ mA: besides the 250 uA of ib_rep it runs the 108 uA bleeder replica, the 50 uA P
 four 50 uA legs at full current. Neither is fixed in the first cut; scaling the bias legs down
 is the cheaper of the two.
 
+Later: the drawn core needed more LO drive, and the LO buffer now draws 3.2 mA; with the 75 uA
+vgq leg the convert bench reads 11.07 mW at typical (`signoff run`, 2026-12-25), still inside
+the 16 mW limit and 0.07 mW over the 11 mW aimed at for this issue of the design.
+
 ## S11 read at the wrong reference plane
 
 The sparam bench first took S11 as 2 (v(port_p) - v(port_n)) - 1, which holds only where the
