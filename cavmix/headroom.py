@@ -137,11 +137,12 @@ def deck(header, cells, groups):
 
     lines = [
         "cavmix headroom bench: the convert stimulus, with the margin of each device in the stack",
-        f".include {header}",
+        ".param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0 supply_start=1",
         f".include {cells}",
         f".include {ROOT / 'spice' / 'cavmix.spice'}",
         f".include {ROOT / 'benches' / 'mixer.inc'}",
-        ".param rf_amp=25.15m rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0 supply_start=1",
+        # last, so that a parameter that the sign-off sets (--at) overrides the defaults above
+        f".include {header}",
         ".save " + " ".join(sorted(set(nodes))),
     ]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
