@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch tools/netlist.py
 # Magic's extraction of it (signoff extract) with the per-finger devices merged
 layout: $(GDS) $(MERGED)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	$(PYTHON) tools/extblock.py $@
@@ -87,6 +87,13 @@ crossings: netlist layout
 		build/signoff/crossings build/signoff/crossings_twotone > runs/crossings.md || status=1; \
 	cat runs/crossings.md; exit $$status
 
+# $(call keep_notes,NAME): rewrite runs/NAME.md as the notes above its '## Last run' line, then
+# the last run from build/NAME.txt with its date and exit status, and print it
+keep_notes = { sed '/^\#\# Last run/,$$d' runs/$(1).md 2>/dev/null; echo "\#\# Last run"; echo; \
+	  echo "make $(1), $$(date -u +%Y-%m-%d), exit $$status:"; echo; \
+	  sed 's/^/    /' build/$(1).txt; } > build/$(1).md; \
+	mv build/$(1).md runs/$(1).md; cat runs/$(1).md
+
 # conversion at typical against the RF level, -30 to +6 dBm available in 3 dB steps and
 # 1.5 dB steps from -12 dBm; rf_amp is the source EMF a side, 0.4472 V peak at 0 dBm.
 # The notes above the last run in runs/compression.md are kept.
@@ -95,10 +102,7 @@ RF_HIGH := 0.2241,0.2664,0.3166,0.3763,0.4472,0.5315,0.6317,0.7508,0.8923
 compression: netlist layout
 	signoff sim signoff/cavmix.toml convert --corner typical --at rf_amp=$(RF_LOW),$(RF_HIGH) -j 4 \
 		--out build/signoff/compression > build/compression.txt 2>&1; status=$$?; \
-	{ sed '/^## Last run/,$$d' runs/compression.md 2>/dev/null; echo "## Last run"; echo; \
-	  echo "make compression, $$(date -u +%Y-%m-%d), exit $$status:"; echo; \
-	  sed 's/^/    /' build/compression.txt; } > build/compression.md; \
-	mv build/compression.md runs/compression.md; cat runs/compression.md; exit $$status
+	$(call keep_notes,compression); exit $$status
 
 # the long two-tone deck at the four locked corners, read late by its own plan and early by
 # the two-tone plan from the same record; the notes above the last run in runs/drift.md are kept
@@ -111,10 +115,7 @@ drift: netlist layout
 	  $(PYTHON) -m cavmix.tones twotone build/signoff/drift/spec/twotone_long/$$corner/twotone_long.txt \
 	    || status=1; \
 	done >> build/drift.txt 2>&1; \
-	{ sed '/^## Last run/,$$d' runs/drift.md 2>/dev/null; echo "## Last run"; echo; \
-	  echo "make drift, $$(date -u +%Y-%m-%d), exit $$status:"; echo; \
-	  sed 's/^/    /' build/drift.txt; } > build/drift.md; \
-	mv build/drift.md runs/drift.md; cat runs/drift.md; exit $$status
+	$(call keep_notes,drift); exit $$status
 
 # the power-up bench at typical with the bench's DC blocks raised from 20 pF to 100 pF and 1 nF,
 # which slow the start through the RF port's 50 ohm terminations; ct_settles must fail at 1 nF

@@ -19,17 +19,7 @@ set last_unit [expr {8 * $pitch}]
 
 # The kit's via procedures read the box in internal units
 units internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via {level x y} {
-    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    sg13g2::via${level}_draw
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Stacked vias, with a pad on each metal between them for the minimum area
 proc stack {from to x y} {
@@ -41,12 +31,7 @@ proc stack {from to x y} {
     }
 }
 
-# Row 1 is flipped, so that both rows face the channel with their gates
-proc row_at {row offset} {
-    global row_y
-    set sign [expr {$row % 2 ? -1 : 1}]
-    return [expr {[lindex $row_y $row] + $sign * $offset}]
-}
+# Row 1 is flipped (row_at), so that both rows face the channel with their gates
 
 proc ptap {x1 y1 x2 y2} {
     box values [expr {min($x1, $x2) - 0.08}]um [expr {min($y1, $y2) - 0.08}]um \
@@ -65,33 +50,17 @@ proc label_at {net layer x1 y1 x2 y2} {
 
 # Pair unit: 4 fingers of 2 um, ground stripes at both ends and in the middle, drain
 # vias at the top of the two inner stripes, gate strapped on top
-load cavmix_gm_unit -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2 l 0.13 nf 4 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 1 gate_ring 0 viasrc -40 viadrn 0 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_gm_unit 2 4 1 -40 0
 
 # Replica unit: the same with 2.1 um fingers
-load cavmix_gm_replica -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2.1 l 0.13 nf 4 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 1 gate_ring 0 viasrc -40 viadrn 0 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_gm_replica 2.1 4 1 -40 0
 
 # Dummy: one finger, every terminal on vss
-load cavmix_gm_dummy -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2 l 0.13 nf 1 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_gm_dummy 2 1 0 0 0
 rect m1 -0.385 -1.0 0.385 1.2
 
 # MR2: one quad pair cut to 16 fingers, in one diffusion
-load cavmix_gm_cascode -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2 l 0.13 nf 16 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 1 gate_ring 0 viasrc -40 viadrn 0 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_gm_cascode 2 16 1 -40 0
 
 load cavmix_gm_match -silent
 box values 0 0 0 0

@@ -29,18 +29,7 @@ set cap_y 60.0
 set cap_x 65.5
 
 units internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via {level x y {size 0.2}} {
-    set half [expr {$size / 2}]
-    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
-    sg13g2::via${level}_draw
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # A tap line of contacts: diffusion and metal1 0.3 um wide
 proc tap {contact diffusion x1 y1 x2 y2} {

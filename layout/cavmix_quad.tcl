@@ -29,25 +29,10 @@ foreach net {cs_ out_ lo_q} {
 
 # The kit's via procedures read the box in internal units
 units internal
+source [file join [file dirname [info script]] common.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-# Odd rows are flipped, so that rows face each other with their LO tracks or their cs
-# tracks and no LO track runs beside a cs track.
-proc row_at {row offset} {
-    global row_y
-    set sign [expr {$row % 2 ? -1 : 1}]
-    return [expr {[lindex $row_y $row] + $sign * $offset}]
-}
-
-proc via {level x y} {
-    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    sg13g2::via${level}_draw
-}
+# Odd rows are flipped (row_at), so that rows face each other with their LO tracks or their
+# cs tracks and no LO track runs beside a cs track.
 
 # The outer out track runs beside the inner LO track, so the p and n order changes from
 # row to row until each out net has run beside each LO net once.
@@ -62,18 +47,10 @@ proc track_y {net row} {
 # Unit: 4 fingers of 2 um, drain at both ends, gate strapped on top. Drain vias sit at
 # the top and source vias at the bottom of the contacts, so that metal2 of drain and
 # source overlaps less along the fingers.
-load cavmix_quad_unit -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2 l 0.13 nf 4 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 1 gate_ring 0 viasrc +40 viadrn -40 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_quad_unit 2 4 1 +40 -40
 
 # Dummy: one finger, every terminal on vss
-load cavmix_quad_dummy -silent
-box values 0 0 0 0
-sg13g2::sg13_lv_nmos_draw [dict create w 2 l 0.13 nf 1 m 1 guard 0 topc 1 botc 0 \
-    conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0 \
-    full_metal 1 poverlap 0 doverlap 1 ccols 1 diffcov 100 polycov 100]
+nmos_cell cavmix_quad_dummy 2 1 0 0 0
 rect m1 -0.385 -1.0 0.385 1.2
 
 load cavmix_quad -silent
