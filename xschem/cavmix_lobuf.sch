@@ -16,9 +16,10 @@ Biasing the port common mode from vgq through 45 kohm charged the
 source's DC blocks too and took microseconds to settle.
 vgq is a quad device's VGS plus a VDSAT and margin, and M1 and M2
 run at the quad's current density, so the tail keeps its margin
-at slow_hot and the gates peak near 1.1 V at fast_cold.} -400 -200 0 0 0.22 0.22 {}
-T {M1, M2: 96 um x 0.13 um, 48 fingers of 2 um, 1.4 mA each,
-the quad's current density so that gates at vgq suit them.
+at slow_hot (88 mV) and the gates peak near 1.04 V at fast_cold.} -400 -200 0 0 0.22 0.22 {}
+T {M1, M2: 96 um x 0.13 um, 48 fingers of 2 um, 1.6 mA each,
+about half the on quad's current density, so that gates at vgq
+leave the tail its margin.
 The 0.45 V peak differential at the port steers the tail almost
 fully. M2's drain feeds lo_qp, so lo_qp is in phase with lo_p.} 0 -820 0 0 0.22 0.22 {}
 T {M3: 128 fingers of 4 um x 0.5 um, 64 copies of the two-finger
