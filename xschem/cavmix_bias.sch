@@ -20,7 +20,7 @@ MP5, 24 fingers: 75 uA into the vgq leg, which charges about
 6 pF on vgq at power-up; at 37.5 uA ct overshot by 26 mV
 while vgq was still rising (doc/failures.md).} 400 -820 0 0 0.22 0.22 {}
 T {MPR: 1:11.3 replica of a 1248 um bleeder, 108 uA, so
-the bleeders carry 1.22 mA at tt. R2 (about 2.1 kohm) drops
+the bleeders carry 1.29 mA at tt. R2 (about 2.1 kohm) drops
 0.23 V between drain and gate, so its VDS is near the bleeders'
 0.28 V and it stays saturated at fast_cold.} 400 -400 0 0 0.22 0.22 {}
 T {MLO: the LO tail's unit, 50 uA in two 4 um fingers, half the

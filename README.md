@@ -73,6 +73,7 @@ Recorded runs outside CI, each in runs/ with its date:
 | `make slow_start` (runs/slow_start.txt) | the power-up bench with 100 pF and 1 nF DC blocks; ct settles in 460 ns and in over 3 us |
 | `make iip2` (runs/iip2.txt) | IIP2 +29.5 to +31.1 dBm over four seeds, after 100 ns of settling |
 | runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
+| runs/row_checks.md | each of the project's own rows in a case where it fails |
 | runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core |
 
 ## Setting up and running
