@@ -1,6 +1,8 @@
 """Single-expression drain-current fits of sg13_lv_nmos, taken from ngspice sweeps."""
 
 import argparse
+import itertools
+import math
 import os
 import re
 import subprocess
@@ -420,6 +422,158 @@ class SweepTable:
 
     def vgs_for_current(self, current):
         return np.interp(np.log(current), self._log_current, self.vgs)
+
+
+# three-terminal devices: the drain and the body as well as the gate
+
+class TerminalTable:
+    """Drain current against V_GS, V_DS and V_SB, from a sweep on a regular grid.
+
+    The current and its derivatives at any point come from a polynomial fitted by weighted least
+    squares to the grid points around it (up to fourth order in V_GS and V_DS and second in V_SB),
+    with Gaussian weights that move with the point, so that Newton steps see a smooth device.
+    A single expression extended with the drain missed the third derivatives in triode by up to a
+    factor of two, so the model reads its devices this way.
+    """
+
+    DEGREES = (4, 4, 2)
+    REACH = (3, 3, 1)
+    WIDTH = 1.2
+
+    def __init__(self, axes, current, polarity=1):
+        self.axes = [np.asarray(axis, float) for axis in axes]
+        self.grid = np.asarray(current, float)
+        if self.grid.shape != tuple(axis.size for axis in self.axes):
+            raise ValueError(f"grid of shape {self.grid.shape} does not match axes of "
+                             f"{[axis.size for axis in self.axes]} points")
+        if not np.all(np.isfinite(self.grid)):
+            raise ValueError("the swept current holds a non-finite value")
+        self.polarity = polarity
+        self.origin = np.array([axis[0] for axis in self.axes])
+        self.steps = np.array([axis[1] - axis[0] if axis.size > 1 else 1.0 for axis in self.axes])
+        used = np.array([axis.size > 1 for axis in self.axes])
+        self.reach = np.where(used, self.REACH, 0)
+        if np.any(np.array(self.grid.shape) < 2 * self.reach + 1):
+            raise ValueError(f"a grid of {self.grid.shape} points is too small to read")
+        degrees = [degree if flag else 0 for degree, flag in zip(self.DEGREES, used)]
+        top = max(degrees)
+        self.powers = np.array([power for power in itertools.product(*(range(d + 1) for d in degrees))
+                                if sum(power) <= top])
+        self.offsets = np.array(list(itertools.product(*(range(-r, r + 1) for r in self.reach))))
+        self._derivative_terms = {order: self._terms(order) for order in (1, 2, 3)}
+
+    def _terms(self, order):
+        """For each index tuple of a derivative tensor, the monomial that holds it and its scale."""
+        terms = []
+        for index in itertools.product(range(3), repeat=order):
+            power = np.bincount(np.array(index, int), minlength=3)
+            match = np.flatnonzero((self.powers == power).all(axis=1))
+            if match.size:
+                scale = math.prod(math.factorial(int(k)) for k in power) / np.prod(self.steps ** power)
+                terms.append((index, int(match[0]), float(scale)))
+        return terms
+
+    def series(self, local):
+        """Current and its first three derivative tensors at points local = (V_GS, V_DS, V_SB)."""
+        local = np.atleast_2d(np.asarray(local, float))
+        position = (local - self.origin) / self.steps
+        low, high = self.reach, np.array(self.grid.shape) - 1 - self.reach
+        if np.any(position < low - 0.5 - 1e-9) or np.any(position > high + 0.5 + 1e-9):
+            worst = local[np.argmax(np.max(np.maximum(low - 0.5 - position, position - high - 0.5), axis=1))]
+            raise ValueError(f"device point {np.round(worst, 4).tolist()} V lies outside its sweep")
+        centre = np.clip(np.rint(position), low, high).astype(int)
+        nodes = centre[:, None, :] + self.offsets[None, :, :]
+        values = self.grid[nodes[..., 0], nodes[..., 1], nodes[..., 2]]
+        delta = nodes - position[:, None, :]
+        weight = np.exp(-np.sum((delta / self.WIDTH) ** 2, axis=2))
+        basis = np.prod(delta[:, :, None, :] ** self.powers[None, None, :, :], axis=3)
+        weighted = basis * weight[..., None]
+        normal = np.einsum("pkm,pkn->pmn", weighted, basis)
+        right = np.einsum("pkm,pk->pm", weighted, values)
+        coefficients = np.linalg.solve(normal, right[..., None])[..., 0]
+
+        tensors = [coefficients[:, 0]]
+        for order in (1, 2, 3):
+            tensor = np.zeros((local.shape[0],) + (3,) * order)
+            for index, column, scale in self._derivative_terms[order]:
+                tensor[(slice(None),) + index] = coefficients[:, column] * scale
+            tensors.append(tensor)
+        return tuple(tensors)
+
+
+# terminal voltages (gate, drain, source) to (V_GS, V_DS, V_SB), with the body at the reference
+TO_LOCAL = np.array([[1.0, 0.0, -1.0], [0.0, 1.0, -1.0], [0.0, 0.0, 1.0]])
+
+
+def terminal_series(table, gate, drain, source, body=0.0):
+    """Drain current (into the drain) and its derivatives in the terminal voltages.
+
+    For a PMOS the table holds I_SD against V_SG, V_SD and V_BS, and the current into the drain
+    is its negative.
+    """
+    sign = table.polarity
+    local = np.stack([sign * (gate - source), sign * (drain - source), sign * (source - body)], axis=1)
+    current, first, second, third = table.series(local)
+    transform = sign * TO_LOCAL
+    first = np.einsum("pa,ai->pi", first, transform)
+    second = np.einsum("pab,ai,bj->pij", second, transform, transform)
+    third = np.einsum("pabc,ai,bj,ck->pijk", third, transform, transform, transform)
+    return sign * current, sign * first, sign * second, sign * third
+
+
+TERMINAL_GATE = (0.0, 1.32, 0.01)
+TERMINAL_DRAIN = (0.0, 1.32, 0.02)
+
+
+def terminal_sweep(instances, header, kind="nmos", body_steps=(0.0,), options=None):
+    """Sweep V_GS and V_DS at each V_SB (V_SG, V_SD and V_BS for a PMOS) for the given device lines
+    in parallel.
+
+    instances are instance lines with the nodes written as {d} {g} {s} {b}; header is the text
+    that sets the models, corner and temperature.
+    """
+    if kind == "nmos":
+        sources = ["vb b 0 0", "vsb s b 0", "vgs g s 0", "vds d s 0"]
+        names = ("vds", "vgs", "vsb", "v(g,s)", "v(s,b)")
+    elif kind == "pmos":
+        sources = ["vb b 0 0", "vbs b s 0", "vsg s g 0", "vsd s d 0"]
+        names = ("vsd", "vsg", "vbs", "v(s,g)", "v(b,s)")
+    else:
+        raise ValueError(f"unknown device kind {kind!r}")
+    drain, gate, body, gate_vector, body_vector = names
+    lines = [f"cavmix terminal sweep, {kind}", header,
+             ".option " + (options or "reltol=1e-6"), *sources]
+    lines += [instance.format(d="d", g="g", s="s", b="b") for instance in instances]
+    lines += [".control", "set appendwrite", "set wr_singlescale"]
+    for value in body_steps:
+        lines += [f"alter {body} dc = {value:g}",
+                  f"dc {drain} {TERMINAL_DRAIN[0]:g} {TERMINAL_DRAIN[1]:g} {TERMINAL_DRAIN[2]:g} "
+                  f"{gate} {TERMINAL_GATE[0]:g} {TERMINAL_GATE[1]:g} {TERMINAL_GATE[2]:g}",
+                  f"let id = -i({drain})",
+                  f"wrdata terminal.txt id {gate_vector} {body_vector}"]
+    lines += [".endc", ".end", ""]
+    text = run_ngspice("\n".join(lines), ["terminal.txt"])["terminal.txt"]
+    return parse_terminal_sweep(text, body_steps, 1 if kind == "nmos" else -1)
+
+
+def parse_terminal_sweep(text, body_steps, polarity=1):
+    gates = np.round(np.arange(TERMINAL_GATE[0], TERMINAL_GATE[1] + TERMINAL_GATE[2] / 2, TERMINAL_GATE[2]), 6)
+    drains = np.round(np.arange(TERMINAL_DRAIN[0], TERMINAL_DRAIN[1] + TERMINAL_DRAIN[2] / 2,
+                                TERMINAL_DRAIN[2]), 6)
+    try:
+        data = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as garbled:
+        raise SimulationError(f"terminal sweep output is not numeric: {garbled}") from garbled
+    expected = (len(body_steps) * gates.size * drains.size, 4)
+    if data.shape != expected or not np.all(np.isfinite(data)):
+        raise SimulationError(f"terminal sweep returned {data.shape} values, expected {expected}")
+    data = data.reshape(len(body_steps), gates.size, drains.size, 4)
+    if (not np.allclose(data[..., 0], drains[None, None, :], atol=1e-6)
+            or not np.allclose(data[..., 2], gates[None, :, None], atol=1e-6)
+            or not np.allclose(data[..., 3], np.array(body_steps)[:, None, None], atol=1e-6)):
+        raise SimulationError("terminal sweep voltages do not match the sweep that was asked for")
+    current = np.transpose(data[..., 1], (1, 2, 0))
+    return TerminalTable((gates, drains, np.array(body_steps, float)), current, polarity)
 
 
 @dataclass(frozen=True)

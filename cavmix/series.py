@@ -386,3 +386,271 @@ def optimum_lo_amplitude(gm, device, tail, capacitance, low=0.2, high=0.8, point
         return float(grid[best]), float(values[best]), False
     amplitude = golden_maximum(iip3, grid[best - 1], grid[best + 1], tolerance)
     return float(amplitude), float(iip3(amplitude)), True
+
+
+# the whole periodic network: devices with their drains, the load and the IF follower
+
+@dataclass(frozen=True)
+class Terminal:
+    """What one device terminal sees: a node of the network, or a held voltage (one value per LO
+    phase), plus a multiple of the RF gate voltage."""
+
+    node: int | None = None
+    held: object = 0.0
+    rf: float = 0.0
+
+
+@dataclass(frozen=True)
+class Element:
+    """A three-terminal device whose current flows into its drain and out of its source.
+
+    series(gate, drain, source) returns the current and its first three derivative tensors in
+    the three terminal voltages, each with one entry per LO phase.
+    """
+
+    name: str
+    group: str
+    series: object
+    gate: Terminal
+    drain: Terminal
+    source: Terminal
+
+
+class Resistor:
+    """A linear conductance between drain and source; the gate is not used."""
+
+    def __init__(self, resistance):
+        self.conductance = 1.0 / _positive(resistance, "resistance")
+
+    def __call__(self, gate, drain, source):
+        points = np.size(drain)
+        first = np.zeros((points, 3))
+        first[:, 1], first[:, 2] = self.conductance, -self.conductance
+        current = self.conductance * (np.asarray(drain, float) - np.asarray(source, float))
+        return current, first, np.zeros((points, 3, 3)), np.zeros((points, 3, 3, 3))
+
+
+class PeriodicNetwork:
+    """Nodal equations C x' + f(x, v, t) = 0 of a circuit pumped by the LO, and their Volterra
+    kernels in the RF gate voltage v.
+
+    x holds the node voltages and f the sum of element currents leaving each node. With v = 0
+    the network settles into a periodic steady state x0(t). Around it, z = (x - x0, v) and
+
+        f = f1(t) z + f2(t)[z, z] / 2 + f3(t)[z, z, z] / 6,
+
+    so that for v the sum of exp(j w_a t), the kernels obey, with L(W) = C (j W + d/dt) + f1x(t),
+
+        L(w_a) X1_a = -f1v(t)
+        L(w_a + w_b) X2_ab = -f2[Z1_a, Z1_b] / 2
+        L(w_a + w_b + w_c) X3_abc = -{f2[Z1_a, Z2_bc]} - f3[Z1_a, Z1_b, Z1_c] / 6
+
+    with Z1 = (X1, 1), Z2 = (X2, 0) and {} the sum over the three choices of the singled-out
+    tone, divided by three. These are the symmetric kernels, so that two tones of peak V at w1
+    and w2 give IM3 over the fundamental of (3/4) V^2 |K3| / |K1|. The Fourier term of a kernel
+    that moves its frequency down by one LO period is its IF part.
+
+    An element's group can be made linear (its f2 and f3 dropped), which gives each block's share.
+    """
+
+    def __init__(self, nodes, capacitance, elements, lo_frequency=LO_FREQUENCY, points=128,
+                 start=None, linear_groups=()):
+        _require(int(points) == points and points >= 8 and points % 2 == 0,
+                 f"the LO grid needs an even number of points, at least 8, got {points!r}")
+        self.nodes = list(nodes)
+        self.size = len(self.nodes)
+        self.capacitance = np.asarray(capacitance, float)
+        _require(self.capacitance.shape == (self.size, self.size),
+                 f"capacitance matrix of shape {self.capacitance.shape} for {self.size} nodes")
+        self.elements = list(elements)
+        self.points = int(points)
+        self.lo_frequency = _positive(lo_frequency, "LO frequency")
+        self.period = 1.0 / self.lo_frequency
+        self.phase = 2.0 * np.pi * np.arange(self.points) / self.points
+        self.derivative = differentiation_matrix(self.points, self.period)
+        self.linear_groups = set(linear_groups)
+        unknown = self.linear_groups - {element.group for element in self.elements}
+        _require(not unknown, f"no element in group {sorted(unknown)}")
+
+        # each terminal as a row of a (node..., rf) selection, and its held voltage per phase
+        self._select, self._held, self._incidence = [], [], []
+        for element in self.elements:
+            select = np.zeros((3, self.size + 1))
+            held = np.zeros((3, self.points))
+            for row, terminal in enumerate((element.gate, element.drain, element.source)):
+                if terminal.node is not None:
+                    select[row, terminal.node] = 1.0
+                select[row, self.size] = terminal.rf
+                held[row] = np.broadcast_to(np.asarray(terminal.held, float), (self.points,))
+            incidence = np.zeros(self.size)
+            if element.drain.node is not None:
+                incidence[element.drain.node] += 1.0
+            if element.source.node is not None:
+                incidence[element.source.node] -= 1.0
+            self._select.append(select)
+            self._held.append(held)
+            self._incidence.append(incidence)
+
+        start = np.zeros((self.points, self.size)) if start is None else np.asarray(start, float)
+        self.x = self._steady_state(np.broadcast_to(start, (self.points, self.size)).copy())
+        self._expand()
+        self._inverses = {}
+        self._first = {}
+        self._second = {}
+
+    # steady state
+
+    def _terminal_voltages(self, index, x):
+        select, held = self._select[index], self._held[index]
+        return held + select[:, :self.size] @ x.T
+
+    def _currents(self, x):
+        residual = np.zeros((self.points, self.size))
+        jacobian = np.zeros((self.points, self.size, self.size))
+        for index, element in enumerate(self.elements):
+            gate, drain, source = self._terminal_voltages(index, x)
+            current, first, _, _ = element.series(gate, drain, source)
+            select = self._select[index][:, :self.size]
+            incidence = self._incidence[index]
+            residual += current[:, None] * incidence[None, :]
+            jacobian += incidence[None, :, None] * (first @ select)[:, None, :]
+        return residual, jacobian
+
+    def _steady_state(self, x):
+        operator = np.kron(self.derivative, self.capacitance)
+        for _ in range(100):
+            residual, jacobian = self._currents(x)
+            residual = residual + (self.derivative @ x) @ self.capacitance.T
+            total = operator.copy()
+            for point in range(self.points):
+                block = slice(point * self.size, (point + 1) * self.size)
+                total[block, block] += jacobian[point]
+            step = np.linalg.solve(total, residual.ravel()).reshape(self.points, self.size)
+            # devices are exponential below threshold, so long steps are clipped
+            x = x - np.clip(step, -0.05, 0.05)
+            if np.max(np.abs(step)) < 1e-10:
+                return x
+        raise RuntimeError(f"no periodic steady state (last step {np.max(np.abs(step)):.3g} V)")
+
+    def _expand(self):
+        self._local = []
+        for index, element in enumerate(self.elements):
+            gate, drain, source = self._terminal_voltages(index, self.x)
+            current, first, second, third = element.series(gate, drain, source)
+            _finite((current, first, second, third), f"series of {element.name}")
+            if element.group in self.linear_groups:
+                second, third = np.zeros_like(second), np.zeros_like(third)
+            self._local.append((current, first, second, third))
+        self.jacobian = np.zeros((self.points, self.size, self.size))
+        self.rf_column = np.zeros((self.points, self.size))
+        for index, (current, first, _, _) in enumerate(self._local):
+            incidence = self._incidence[index]
+            global_first = first @ self._select[index]
+            self.jacobian += incidence[None, :, None] * global_first[:, None, :self.size]
+            self.rf_column += incidence[None, :] * global_first[:, self.size, None]
+
+    # kernels of the node voltages
+
+    def _solve(self, frequency, right):
+        key = round(frequency, 3)
+        if key not in self._inverses:
+            operator = np.kron(2j * np.pi * frequency * np.eye(self.points) + self.derivative,
+                               self.capacitance).astype(complex)
+            for point in range(self.points):
+                block = slice(point * self.size, (point + 1) * self.size)
+                operator[block, block] += self.jacobian[point]
+            self._inverses[key] = np.linalg.inv(operator)
+        return (self._inverses[key] @ right.ravel()).reshape(self.points, self.size)
+
+    def _local_kernel(self, index, kernel, rf):
+        """Terminal voltages of one element for a node kernel (phases x nodes) and RF weight."""
+        select = self._select[index]
+        return kernel @ select[:, :self.size].T + rf * select[:, self.size]
+
+    def _sum_over_elements(self, term):
+        right = np.zeros((self.points, self.size), complex)
+        for index in range(len(self.elements)):
+            right += term(index)[:, None] * self._incidence[index][None, :]
+        return right
+
+    def x1(self, frequency):
+        key = round(frequency, 3)
+        if key not in self._first:
+            self._first[key] = self._solve(frequency, -self.rf_column.astype(complex))
+        return self._first[key]
+
+    def x2(self, fa, fb):
+        key = tuple(sorted((round(fa, 3), round(fb, 3))))
+        if key not in self._second:
+            def term(index):
+                second = self._local[index][2]
+                a = self._local_kernel(index, self.x1(fa), 1.0)
+                b = self._local_kernel(index, self.x1(fb), 1.0)
+                return 0.5 * np.einsum("pij,pi,pj->p", second, a, b)
+            self._second[key] = self._solve(fa + fb, -self._sum_over_elements(term))
+        return self._second[key]
+
+    def _third_right(self, fa, fb, fc, index):
+        _, _, second, third = self._local[index]
+        first = [self._local_kernel(index, self.x1(f), 1.0) for f in (fa, fb, fc)]
+        pairs = [self._local_kernel(index, self.x2(fb, fc), 0.0),
+                 self._local_kernel(index, self.x2(fa, fc), 0.0),
+                 self._local_kernel(index, self.x2(fa, fb), 0.0)]
+        mixed = sum(np.einsum("pij,pi,pj->p", second, first[k], pairs[k]) for k in range(3)) / 3.0
+        cubic = np.einsum("pijk,pi,pj,pk->p", third, *first) / 6.0
+        return mixed + cubic
+
+    def x3(self, fa, fb, fc):
+        right = self._sum_over_elements(lambda index: self._third_right(fa, fb, fc, index))
+        return self._solve(fa + fb + fc, -right)
+
+    # kernels of an element's own current, for outputs taken as currents
+
+    def current1(self, index, frequency):
+        first = self._local[index][1]
+        return np.einsum("pi,pi->p", first, self._local_kernel(index, self.x1(frequency), 1.0))
+
+    def current3(self, index, fa, fb, fc):
+        first = self._local[index][1]
+        own = np.einsum("pi,pi->p", first, self._local_kernel(index, self.x3(fa, fb, fc), 0.0))
+        return own + self._third_right(fa, fb, fc, index)
+
+    # IF parts
+
+    def down(self, waveform):
+        return complex(np.mean(waveform * np.exp(1j * self.phase)))
+
+
+@dataclass(frozen=True)
+class NetworkOutput:
+    """A differential output: two nodes, or two sets of element currents (index, sign)."""
+
+    nodes: tuple = ()
+    currents: tuple = ()
+
+
+def network_intermodulation(network, output, tones=TONES, amplitude=None):
+    """Fundamental and IM3 kernels of the output, in the form that Intermodulation takes."""
+    if amplitude is None:
+        amplitude = gate_amplitude()
+    amplitude = _positive(amplitude, "tone amplitude")
+    f1, f2 = (_positive(tone, "tone frequency") for tone in tones)
+    _require(f1 != f2, "the two tones must differ")
+    _require(bool(output.nodes) != bool(output.currents), "give the output as two nodes or as currents")
+
+    def first(frequency):
+        if output.nodes:
+            kernel = network.x1(frequency)
+            return network.down(kernel[:, output.nodes[0]] - kernel[:, output.nodes[1]])
+        return network.down(sum(sign * network.current1(index, frequency) for index, sign in output.currents))
+
+    def third(fa, fb, fc):
+        if output.nodes:
+            kernel = network.x3(fa, fb, fc)
+            return network.down(kernel[:, output.nodes[0]] - kernel[:, output.nodes[1]])
+        return network.down(sum(sign * network.current3(index, fa, fb, fc)
+                                for index, sign in output.currents))
+
+    fundamental = (first(f1), first(f2))
+    im3 = (third(f1, f1, -f2), third(f2, f2, -f1))
+    return Intermodulation(fundamental, im3, amplitude)

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import subprocess
@@ -156,3 +157,216 @@ def test_sizing_rejects_bad_arguments(arguments):
     done = subprocess.run([sys.executable, "-m", "cavmix.sizing", "--quick", *arguments],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+
+
+# the periodic network with drains, loads and followers
+
+def gate_only(fit):
+    """A device whose current follows V_GS alone, as the pair series assumes."""
+    direction = np.array([1.0, 0.0, -1.0])
+
+    def evaluate(gate, drain, source):
+        current, d1, d2, d3 = fit.derivatives(np.asarray(gate, float) - np.asarray(source, float))
+        return (current, d1[:, None] * direction,
+                d2[:, None, None] * np.einsum("i,j->ij", direction, direction),
+                d3[:, None, None, None] * np.einsum("i,j,k->ijk", direction, direction, direction))
+    return evaluate
+
+
+class Linear:
+    """I = I0 + g (V_G - V_0): a transconductor with no distortion."""
+
+    def __init__(self, quiescent, conductance, level):
+        self.quiescent, self.conductance, self.level = quiescent, conductance, level
+
+    def __call__(self, gate, drain, source):
+        gate = np.asarray(gate, float)
+        first = np.zeros((gate.size, 3))
+        first[:, 0] = self.conductance
+        return (self.quiescent + self.conductance * (gate - self.level), first,
+                np.zeros((gate.size, 3, 3)), np.zeros((gate.size, 3, 3, 3)))
+
+
+class SquareLawDrain:
+    """I = K (V_GS - V_T)^2 (1 + lambda V_DS) in saturation, the triode law below V_DSAT."""
+
+    def __init__(self, k, vt, clm):
+        self.k, self.vt, self.clm = k, vt, clm
+
+    def current(self, gate, drain, source):
+        overdrive = np.maximum(gate - source - self.vt, 0.0)
+        vds = drain - source
+        saturated = self.k * overdrive**2
+        triode = self.k * (2.0 * overdrive * vds - vds**2)
+        return np.where(vds >= overdrive, saturated, triode) * (1.0 + self.clm * vds)
+
+    def __call__(self, gate, drain, source):
+        # central differences on a fixed stencil, fine for a polynomial piece
+        points = np.stack(np.broadcast_arrays(np.asarray(gate, float), np.asarray(drain, float),
+                                              np.asarray(source, float)), axis=1)
+        step = 1e-3
+        offsets = np.array(list(itertools.product((-2, -1, 0, 1, 2), repeat=3)), float)
+        powers = [p for p in itertools.product(range(4), repeat=3) if sum(p) <= 3]
+        basis = np.array([[np.prod(offset**np.array(p)) for p in powers] for offset in offsets])
+        solve = np.linalg.pinv(basis)
+        values = np.array([self.current(*(points + step * offset).T) for offset in offsets]).T
+        coefficients = values @ solve.T
+        tensors = [coefficients[:, powers.index((0, 0, 0))]]
+        for order in (1, 2, 3):
+            tensor = np.zeros((points.shape[0],) + (3,) * order)
+            for index in itertools.product(range(3), repeat=order):
+                power = tuple(np.bincount(np.array(index), minlength=3))
+                scale = math.prod(math.factorial(k) for k in power) / step**order
+                tensor[(slice(None),) + index] = coefficients[:, powers.index(power)] * scale
+            tensors.append(tensor)
+        return tuple(tensors)
+
+
+def held_drain_network(switch, transconductor, capacitance, amplitude=0.55, lo_frequency=series.LO_FREQUENCY,
+                       points=128, gate_level=0.8):
+    terminal, element = series.Terminal, series.Element
+    phase = 2.0 * np.pi * np.arange(points) / points
+    lo_p = 1.0 + 0.5 * amplitude * np.cos(phase)
+    lo_n = 1.0 - 0.5 * amplitude * np.cos(phase)
+    elements = [
+        element("pair p", "transconductor", transconductor, terminal(held=gate_level, rf=1.0), terminal(node=0),
+                terminal()),
+        element("pair n", "transconductor", transconductor, terminal(held=gate_level, rf=-1.0), terminal(node=1),
+                terminal()),
+        element("switch 1", "quad", switch, terminal(held=lo_p), terminal(held=0.9), terminal(node=0)),
+        element("switch 2", "quad", switch, terminal(held=lo_n), terminal(held=0.9), terminal(node=0)),
+        element("switch 3", "quad", switch, terminal(held=lo_p), terminal(held=0.9), terminal(node=1)),
+        element("switch 4", "quad", switch, terminal(held=lo_n), terminal(held=0.9), terminal(node=1)),
+    ]
+    network = series.PeriodicNetwork(["cs_p", "cs_n"], np.diag([capacitance, capacitance]), elements,
+                                     lo_frequency=lo_frequency, points=points, start=np.full((points, 2), 0.3))
+    output = series.NetworkOutput(currents=((2, 1.0), (5, 1.0), (3, -1.0), (4, -1.0)))
+    return network, output
+
+
+def test_network_with_drains_held_is_the_pair_series():
+    fit = devices.MosFit(QUAD.k, QUAD.theta, QUAD.n, QUAD.vt0, QUAD.thermal, body_factor=0.0)
+    tail = 2e-3
+    transconductor = gate_only(GM)
+    network, output = held_drain_network(gate_only(fit), transconductor, 150e-15,
+                                         gate_level=float(GM.vgs_for_current(tail)))
+    held = series.network_intermodulation(network, output)
+    present = series.cascade(series.transconductor_series(GM, tail),
+                             series.SwitchingPair(fit, tail, 0.55, 150e-15, body_factor=0.0))
+    for new, old in zip(held.fundamental + held.third, present.fundamental + present.third):
+        assert abs(new - old) < 1e-6 * abs(old)
+
+
+def test_network_square_law_im3():
+    # the hand-derived (3/32) (a1 v / I_T)^2 of the square-law pair above, with the drains held
+    conductance = 20e-3
+    transconductor = Linear(SQUARE_TAIL, conductance, 0.8)
+    switch = gate_only(SquareLaw(SQUARE_K, 0.4))
+    network, output = held_drain_network(switch, transconductor, 1e-21, amplitude=SQUARE_LO)
+    tone = series.gate_amplitude()
+    result = series.network_intermodulation(network, output, amplitude=tone)
+    expected = 3 / 32 * (conductance * tone / SQUARE_TAIL) ** 2
+    assert result.ratio(0) == pytest.approx(expected, rel=1e-2)
+    assert result.ratio(1) == pytest.approx(expected, rel=1e-2)
+
+
+def loaded_network(capacitance, lo_frequency, points=64, linear_groups=()):
+    """Pair, quad with drain-dependent square-law switches, resistor loads: the drains move."""
+    terminal, element = series.Terminal, series.Element
+    phase = 2.0 * np.pi * np.arange(points) / points
+    lo_p = 1.0 + 0.3 * np.cos(phase)
+    lo_n = 1.0 - 0.3 * np.cos(phase)
+    switch = SquareLawDrain(10e-3, 0.45, 0.3)
+    transconductor = SquareLawDrain(20e-3, 0.45, 0.2)
+    node = lambda index: terminal(node=index)
+    elements = [
+        element("pair p", "transconductor", transconductor, terminal(held=0.75, rf=1.0), node(0), terminal()),
+        element("pair n", "transconductor", transconductor, terminal(held=0.75, rf=-1.0), node(1), terminal()),
+        element("switch 1", "quad", switch, terminal(held=lo_p), node(2), node(0)),
+        element("switch 2", "quad", switch, terminal(held=lo_n), node(3), node(0)),
+        element("switch 3", "quad", switch, terminal(held=lo_p), node(3), node(1)),
+        element("switch 4", "quad", switch, terminal(held=lo_n), node(2), node(1)),
+        element("load p", "load", series.Resistor(300.0), terminal(), node(2), terminal(held=1.2)),
+        element("load n", "load", series.Resistor(300.0), terminal(), node(3), terminal(held=1.2)),
+    ]
+    matrix = np.diag([capacitance, capacitance, 20 * capacitance, 20 * capacitance])
+    start = np.tile([0.3, 0.3, 0.9, 0.9], (points, 1))
+    network = series.PeriodicNetwork(["cs_p", "cs_n", "out_p", "out_n"], matrix, elements,
+                                     lo_frequency=lo_frequency, points=points, start=start,
+                                     linear_groups=linear_groups)
+    return network, series.NetworkOutput(nodes=(2, 3))
+
+
+def test_network_low_and_high_frequency_agree_at_zero_frequency():
+    # 100 fF at a 2.4 kHz LO against no capacitance at all, drains free
+    scale = 1e-6
+    tones = tuple(tone * scale for tone in series.TONES)
+    slow, output = loaded_network(100e-15, series.LO_FREQUENCY * scale)
+    static, _ = loaded_network(0.0, series.LO_FREQUENCY)
+    low = series.network_intermodulation(slow, output, tones=tones)
+    high = series.network_intermodulation(static, output)
+    for side in (0, 1):
+        assert abs(low.third[side] - high.third[side]) < 1e-4 * abs(high.third[side])
+        assert abs(low.fundamental[side] - high.fundamental[side]) < 1e-4 * abs(high.fundamental[side])
+
+
+def test_moving_drains_change_the_im3():
+    # keeps the test above from passing on a network that ignores the drains: the same network
+    # with the loads' and switches' own distortion dropped differs
+    network, output = loaded_network(100e-15, series.LO_FREQUENCY)
+    quad_linear, _ = loaded_network(100e-15, series.LO_FREQUENCY, linear_groups=("quad",))
+    whole = series.network_intermodulation(network, output).iip3_dbm
+    without = series.network_intermodulation(quad_linear, output).iip3_dbm
+    assert abs(whole - without) > 0.5
+
+
+def test_network_rejects_an_unknown_linear_group():
+    with pytest.raises(ValueError):
+        loaded_network(100e-15, series.LO_FREQUENCY, linear_groups=("follower",))
+
+
+def test_terminal_table_reads_a_polynomial():
+    # a quartic in V_GS and V_DS with a quadratic body term is read back with its derivatives
+    gates = np.arange(0.0, 1.0001, 0.01)
+    drains = np.arange(0.0, 1.0001, 0.02)
+    bodies = np.arange(0.0, 0.50001, 0.1)
+    vgs, vds, vsb = np.meshgrid(gates, drains, bodies, indexing="ij")
+    current = 1e-3 * (vgs**4 + 0.5 * vgs**2 * vds - 0.3 * vds**3 + 0.2 * vgs * vsb**2 + 0.1 * vsb)
+    table = devices.TerminalTable((gates, drains, bodies), current)
+    at = np.array([[0.523, 0.411, 0.27]])
+    value, first, second, third = table.series(at)
+    g, d, b = at[0]
+    assert value[0] == pytest.approx(1e-3 * (g**4 + 0.5 * g**2 * d - 0.3 * d**3 + 0.2 * g * b**2 + 0.1 * b), rel=1e-6)
+    assert first[0, 0] == pytest.approx(1e-3 * (4 * g**3 + g * d + 0.2 * b**2), rel=1e-6)
+    assert second[0, 0, 1] == pytest.approx(1e-3 * g, rel=1e-6)
+    assert third[0, 0, 0, 0] == pytest.approx(1e-3 * 24 * g, rel=1e-5)
+    assert third[0, 1, 1, 1] == pytest.approx(-1e-3 * 1.8, rel=1e-5)
+    with pytest.raises(ValueError):
+        table.series(np.array([[1.3, 0.4, 0.2]]))
+
+
+def test_terminal_series_turns_a_pmos_around():
+    # a PMOS table holds I_SD against V_SG: the current into the drain is its negative
+    gates = np.arange(0.0, 1.0001, 0.01)
+    drains = np.arange(0.0, 1.0001, 0.02)
+    bodies = np.array([0.0])
+    vsg, vsd, _ = np.meshgrid(gates, drains, bodies, indexing="ij")
+    table = devices.TerminalTable((gates, drains, bodies), 1e-3 * vsg**2 * (1 + 0.1 * vsd), polarity=-1)
+    current, first, _, _ = devices.terminal_series(table, np.array([0.7]), np.array([0.8]), np.array([1.2]),
+                                                   body=1.2)
+    assert current[0] == pytest.approx(-1e-3 * 0.25 * 1.04, rel=1e-6)
+    assert first[0, 0] == pytest.approx(1e-3 * 2 * 0.5 * 1.04, rel=1e-6)
+
+
+def test_garbled_terminal_sweep_fails():
+    gates = np.arange(0.0, 1.32001, 0.01)
+    drains = np.arange(0.0, 1.32001, 0.02)
+    rows = [f"{d:.4f} {1e-6 * g * d:.6e} {g:.4f} 0" for g in gates for d in drains]
+    table = devices.parse_terminal_sweep("\n".join(rows), (0.0,))
+    assert table.grid.shape == (gates.size, drains.size, 1)
+    with pytest.raises(devices.SimulationError):
+        devices.parse_terminal_sweep("\n".join(rows[:-5]), (0.0,))
+    with pytest.raises(devices.SimulationError):
+        devices.parse_terminal_sweep("\n".join(rows).replace("e-", "x-", 1), (0.0,))
+    with pytest.raises(devices.SimulationError):
+        devices.parse_terminal_sweep("\n".join(rows), (0.1,))

@@ -1,0 +1,495 @@
+"""The model bench: the mixer's node equations on the extended power series, with every parameter
+taken from block runs at the corner that the sign-off gives, against the transistors' two-tone.
+
+Block runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+  - drain-current sweeps of the pair, switch, bleeder, follower and sink at their drawn sizes
+  - a short LO run of the whole mixer with a -45 dBm tone: the LO waveform at the quad gates,
+    the bias levels, the node levels to start from, and the match from the source to the gates
+  - operating points of the same devices for their capacitance, and an AC run of each kit
+    resistor and capacitor that touches a node of the model
+  - the two-tone run, for the transistor IIP3
+"""
+
+import os
+
+# one BLAS thread, as each corner runs in its own process
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cavmix import devices, series, tones
+from cavmix.devices import SimulationError, _spiceinit
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "cavmix.spice"
+FIXTURE = ROOT / "benches" / "mixer.inc"
+
+# model nodes: the common-source nodes, the mixer outputs, the follower gates and the IF outputs
+NODES = ["cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n", "if_p", "if_n"]
+
+# device roles, found by their nets: cell, kind, gate, the two channel ends
+ROLES = {
+    "pair": ("cavmix_gm", "nmos", "rf_p", {"cs_p", "vss"}),
+    "switch": ("cavmix_quad", "nmos", "lo_qp", {"cs_p", "out_p"}),
+    "bleeder": ("cavmix_load", "pmos", "vbp", {"out_p", "vdd"}),
+    "follower": ("cavmix_ifbuf", "nmos", "gate_p", {"vdd", "if_p"}),
+    "sink": ("cavmix_ifbuf", "nmos", "vbn_if", {"if_p", "vss"}),
+}
+BODY_STEPS = {"pair": (0.0,), "switch": tuple(round(0.1 * k, 1) for k in range(8)),
+              "bleeder": (0.0,), "follower": tuple(round(0.1 * k, 1) for k in range(8)), "sink": (0.0,)}
+
+# bench load on the IF outputs, as in the fixture
+IF_LOAD_OHMS = 10e3
+IF_LOAD_FARADS = 2e-12
+
+# the LO run: a -45 dBm tone keeps the operating point that of the LO alone
+PROBE_EMF = 2.515e-3
+PROBE_FREQUENCY = 2.440e9
+LO_START, LO_LENGTH = 15e-9, 25e-9
+HARMONICS = 8
+LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n",
+           "if_p", "if_n", "port_p", "port_n", "vbp", "vifb", "vbn_if", "vdd"]
+
+TWO_TONE_EMF = 25.15e-3
+POINTS = 128
+
+
+# netlist
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    parameters: str
+
+
+def parse_cells(text):
+    """Every instance of each subcircuit: name, nodes, model and the parameter text."""
+    cells, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = words[1]
+            cells[cell] = {"ports": words[2:], "instances": []}
+        elif head == ".ends":
+            cell = None
+        elif cell is not None:
+            if head.startswith("x"):
+                position = next((k for k, word in enumerate(words) if "=" in word), len(words))
+                cells[cell]["instances"].append(
+                    Instance(words[0], words[1:position - 1], words[position - 1], " ".join(words[position:])))
+            elif head.startswith("c") and len(words) >= 4:
+                cells[cell]["instances"].append(Instance(words[0], words[1:3], "capacitor", words[3]))
+    return cells
+
+
+def flatten(cells):
+    """Instances of the top level and its cells with global net names: a cell's ports take the
+    top level's nets, its inner nets are prefixed with the instance name."""
+    top = cells["cavmix"]
+    flat = []
+    for instance in top["instances"]:
+        if instance.model in cells:
+            inner = cells[instance.model]
+            mapping = dict(zip(inner["ports"], instance.nodes))
+            for child in inner["instances"]:
+                nodes = [mapping.get(net, f"{instance.name}.{net}") for net in child.nodes]
+                flat.append((instance.name, instance.model, Instance(child.name, nodes, child.model, child.parameters)))
+        else:
+            flat.append(("", "cavmix", instance))
+    return flat
+
+
+def mos_role(flat, role):
+    cell, kind, gate, ends = ROLES[role]
+    model = f"sg13_lv_{kind}"
+    found = []
+    for _, parent, instance in flat:
+        if parent != cell or instance.model != model or len(instance.nodes) != 4:
+            continue
+        drain, device_gate, source, _ = instance.nodes
+        local = {net.split(".")[-1] for net in (drain, source)}
+        if device_gate.split(".")[-1] == gate and local == ends:
+            found.append(instance)
+    if not found:
+        raise SimulationError(f"no {kind} in {cell} with its gate on {gate} between {sorted(ends)}")
+    return found
+
+
+def multiplier(instance):
+    match = re.search(r"\bm=(\d+)", instance.parameters)
+    return int(match.group(1)) if match else 1
+
+
+def unit_parameters(instance):
+    return re.sub(r"\bm=\d+", "m=1", instance.parameters)
+
+
+# ngspice in the run folder
+
+def run_deck(work, name, text, outputs):
+    (work / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                              timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{name}: {error}") from error
+    log = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"\berror\b|\bfatal\b|failed", log, re.I):
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}), see {work / (name + '.log')}")
+    for output in outputs:
+        path = work / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{name}: ngspice wrote no {output}")
+    return log
+
+
+def mixer_deck(title, parameters, cells, header, body):
+    return "\n".join([title, ".param " + parameters, f".include {cells}", f".include {TOP}",
+                      f".include {FIXTURE}",
+                      # last, so that a parameter that the sign-off sets overrides the defaults
+                      f".include {header}", *body, ".end", ""])
+
+
+def vector(net):
+    return f"v(xdut.{net})" if net not in ("port_p", "port_n", "vdd", "if_p", "if_n") else f"v({net})"
+
+
+# block runs
+
+@dataclass
+class LoRun:
+    means: dict
+    harmonics: dict          # net -> list of (amplitude, phase) for 1..HARMONICS
+    match: float             # gate voltage over source EMF at the probe tone
+
+    def waveform(self, net, phase):
+        total = np.full(phase.shape, self.means[net])
+        for order, (amplitude, angle) in enumerate(self.harmonics[net], start=1):
+            total += amplitude * np.cos(order * phase + angle)
+        return total
+
+
+def lo_run(work, cells, header):
+    saves = " ".join(vector(net) for net in LO_NETS)
+    body = [f".save {saves}", f".tran 1p {(LO_START + LO_LENGTH) * 1e9:g}n 0 1p", ".control", "run",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata lo_run.txt {saves}", ".endc"]
+    parameters = (f"rf_amp={PROBE_EMF:g} rf_low={PROBE_FREQUENCY:g} rf_high_amp=0 rf_high=2.46g "
+                  "lo_amp=0.4472 rf_ac=0 supply_start=1")
+    run_deck(work, "lo_run", mixer_deck("cavmix model LO run", parameters, cells, header, body), ["lo_run.txt"])
+    record = tones.read_record(work / "lo_run.txt")
+    frequencies = {f"h{order}": order * series.LO_FREQUENCY for order in range(1, HARMONICS + 1)}
+    frequencies["probe"] = PROBE_FREQUENCY
+    frequencies["if"] = PROBE_FREQUENCY - series.LO_FREQUENCY
+    inside = (record["time"] >= LO_START) & (record["time"] <= LO_START + LO_LENGTH)
+    means, harmonics = {}, {}
+    for net in LO_NETS:
+        column = vector(net)
+        if column not in record:
+            raise SimulationError(f"lo_run: no vector {column} in the record")
+        fitted = tones.fit_tones(record["time"], record[column], LO_START, LO_LENGTH, frequencies)
+        means[net] = float(np.mean(record[column][inside]))
+        harmonics[net] = [(fitted[f"h{order}"].amplitude, fitted[f"h{order}"].phase)
+                          for order in range(1, HARMONICS + 1)]
+    port = tones.fit_tones(record["time"], record["v(port_p)"] - record["v(port_n)"], LO_START, LO_LENGTH,
+                           frequencies)["probe"].amplitude
+    return LoRun(means, harmonics, port / (2.0 * PROBE_EMF))
+
+
+def passive_values(work, header, passives):
+    """Capacitance and resistance of each kit resistor and capacitor, from one AC run at 40 MHz."""
+    lines = ["cavmix model passives", f".include {header}"]
+    keys = sorted(passives)
+    for index, key in enumerate(keys):
+        model, parameters = key
+        lines.append(f"v{index} n{index} 0 dc 0.3 ac 1")
+        if model in ("rppd", "rhigh"):
+            lines.append(f"x{index} n{index} 0 0 {model} {parameters}")
+        else:
+            lines.append(f"x{index} n{index} 0 {model} {parameters}")
+    lines += [".control", "ac lin 1 40meg 40meg"]
+    lines += [f"let y{index} = -i(v{index})" for index in range(len(keys))]
+    lines += [f"print real(y{index}) imag(y{index}) > passive{index}.txt" for index in range(len(keys))]
+    lines += [".endc", ".end", ""]
+    run_deck(work, "passives", "\n".join(lines), [f"passive{index}.txt" for index in range(len(keys))])
+    values = {}
+    omega = 2.0 * math.pi * 40e6
+    for index, key in enumerate(keys):
+        text = (work / f"passive{index}.txt").read_text()
+        found = re.findall(r"=\s*(\S+)", text)
+        if len(found) != 2:
+            raise SimulationError(f"passives: cannot read the admittance of {key} from {text!r}")
+        real, imaginary = (float(value) for value in found)
+        values[key] = (real, imaginary / omega)
+    return values
+
+
+DEVICE_CAPS = ("cdd", "css", "cgg", "cgdol", "cgsol", "cjd", "cjs")
+
+
+def device_capacitance(work, header, points):
+    """PSP capacitances of single devices (m=1) at given terminal voltages.
+
+    points maps a label to (instance, kind, gate, drain, source, body).
+    """
+    lines = ["cavmix model device capacitance", f".include {header}"]
+    for index, (label, (instance, kind, gate, drain, source, body)) in enumerate(points.items()):
+        lines += [f"vg{index} g{index} 0 {gate:.6f}", f"vd{index} d{index} 0 {drain:.6f}",
+                  f"vs{index} s{index} 0 {source:.6f}", f"vb{index} b{index} 0 {body:.6f}",
+                  f"x{index} d{index} g{index} s{index} b{index} sg13_lv_{kind} {unit_parameters(instance)}"]
+    lines += [".control", "op"]
+    for index, (label, (instance, kind, *_)) in enumerate(points.items()):
+        for name in DEVICE_CAPS:
+            lines.append(f"let c{index}_{name} = @n.x{index}.nsg13_lv_{kind}[{name}]")
+        lines.append(f"print {' '.join(f'c{index}_{name}' for name in DEVICE_CAPS)} > caps{index}.txt")
+    lines += [".endc", ".end", ""]
+    run_deck(work, "device_caps", "\n".join(lines), [f"caps{index}.txt" for index in range(len(points))])
+    values = {}
+    for index, label in enumerate(points):
+        text = (work / f"caps{index}.txt").read_text()
+        found = dict(re.findall(r"c\d+_(\w+)\s*=\s*(\S+)", text))
+        if set(found) != set(DEVICE_CAPS):
+            raise SimulationError(f"device_caps: {label} lacks {sorted(set(DEVICE_CAPS) - set(found))}")
+        values[label] = {name: abs(float(value)) for name, value in found.items()}
+    return values
+
+
+def two_tone(work, cells, header):
+    body = [".save v(port_p) v(port_n) v(if_p) v(if_n)", ".tran 1p 80n 0 1p", ".control", "run",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            "wrdata twotone.txt v(port_p) v(port_n) v(if_p) v(if_n)", ".endc"]
+    parameters = ("rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.46g lo_amp=0.4472 rf_ac=0 "
+                  "supply_start=1")
+    run_deck(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
+             ["twotone.txt"])
+    return tones.measure("twotone", tones.read_record(work / "twotone.txt"))
+
+
+# the network
+
+@dataclass
+class Parameters:
+    tables: dict
+    lo: LoRun
+    capacitance: np.ndarray
+    resistors: list          # (node, held net or node, ohms)
+    breakdown: dict = field(default_factory=dict)
+
+
+def collect_parameters(work, cells_path, header):
+    netlist = cells_path.read_text() + "\n" + TOP.read_text()
+    flat = flatten(parse_cells(netlist))
+    text = Path(header).read_text()
+
+    roles = {role: mos_role(flat, role) for role in ROLES}
+    tables = {}
+    for role, instances in roles.items():
+        kind = ROLES[role][1]
+        lines = [f"X{index} {{d}} {{g}} {{s}} {{b}} sg13_lv_{kind} {instance.parameters}"
+                 for index, instance in enumerate(instances)]
+        tables[role] = devices.terminal_sweep(lines, text, kind, BODY_STEPS[role])
+
+    lo = lo_run(work, cells_path, header)
+    means = lo.means
+    vdd = means["vdd"]
+
+    # kit passives on the model's nodes
+    index = {node: k for k, node in enumerate(NODES)}
+    passives, touching = {}, []
+    for _, _, instance in flat:
+        model = instance.model
+        if model in ("cap_cmim", "cparasitic", "rppd", "rhigh", "capacitor"):
+            ends = instance.nodes[:2]
+            if not any(net in index for net in ends):
+                continue
+            touching.append(instance)
+            if model != "capacitor":
+                passives[(model, instance.parameters)] = None
+    values = passive_values(work, header, passives) if passives else {}
+
+    capacitance = np.zeros((len(NODES), len(NODES)))
+    breakdown = {node: {} for node in NODES}
+
+    def add(first, second, farads, label):
+        a, b = index.get(first), index.get(second)
+        for node, other in ((a, b), (b, a)):
+            if node is None:
+                continue
+            capacitance[node, node] += farads
+            if other is not None:
+                capacitance[node, other] -= farads
+            breakdown[NODES[node]][label] = breakdown[NODES[node]].get(label, 0.0) + farads
+
+    resistors = []
+    for instance in touching:
+        first, second = instance.nodes[:2]
+        if first not in index:
+            first, second = second, first
+        if instance.model == "capacitor":
+            add(first, second, float(instance.parameters), "wiring")
+        elif instance.model in ("cap_cmim", "cparasitic"):
+            add(first, second, values[(instance.model, instance.parameters)][1],
+                "estimated wiring" if instance.model == "cparasitic" else "cmim")
+        else:
+            conductance = values[(instance.model, instance.parameters)][0]
+            resistors.append((first, second, 1.0 / conductance))
+
+    # device capacitance at the mean operating point, one switch on and one off
+    swing = lo.waveform("lo_qp", np.linspace(0.0, 2.0 * np.pi, 256, endpoint=False))
+    lo_high, lo_low = float(swing.max()), float(swing.min())
+    gate = 0.5 * (means["port_p"] + means["port_n"])
+    points = {
+        "pair": (roles["pair"][0], "nmos", gate, means["cs_p"], 0.0, 0.0),
+        "switch on": (roles["switch"][0], "nmos", lo_high, means["out_p"], means["cs_p"], 0.0),
+        "switch off": (roles["switch"][0], "nmos", lo_low, means["out_p"], means["cs_p"], 0.0),
+        "bleeder": (roles["bleeder"][0], "pmos", means["vbp"], means["out_p"], vdd, vdd),
+        "follower": (roles["follower"][0], "nmos", means["xifbuf.gate_p"], vdd, means["if_p"], 0.0),
+        "sink": (roles["sink"][0], "nmos", means["vbn_if"], means["if_p"], 0.0, 0.0),
+    }
+    caps = device_capacitance(work, header, points)
+    count = {role: sum(multiplier(instance) for instance in roles[role]) for role in roles}
+
+    def drain_side(values):
+        return values["cdd"] + values["cgdol"] + values["cjd"]
+
+    def source_side(values):
+        return values["css"] + values["cgsol"] + values["cjs"]
+
+    for side in ("p", "n"):
+        add(f"cs_{side}", None, count["pair"] * drain_side(caps["pair"]), "transconductor")
+        add(f"cs_{side}", None, count["switch"] * (source_side(caps["switch on"]) + source_side(caps["switch off"])),
+            "switches")
+        add(f"out_{side}", None, count["switch"] * (drain_side(caps["switch on"]) + drain_side(caps["switch off"])),
+            "switches")
+        add(f"out_{side}", None, count["bleeder"] * drain_side(caps["bleeder"]), "bleeder")
+        follower = caps["follower"]
+        # PSP's cgg is the intrinsic part alone; in saturation it is nearly all to the source
+        add(f"xifbuf.gate_{side}", f"if_{side}", count["follower"] * (follower["cgg"] + follower["cgsol"]),
+            "follower gate")
+        add(f"xifbuf.gate_{side}", None, count["follower"] * follower["cgdol"], "follower gate")
+        add(f"if_{side}", None, count["follower"] * follower["cjs"] + count["sink"] * drain_side(caps["sink"]),
+            "follower and sink")
+        add(f"if_{side}", None, IF_LOAD_FARADS, "IF load")
+
+    return Parameters(tables, lo, capacitance, resistors, breakdown)
+
+
+def table_series(table, body=0.0):
+    def evaluate(gate, drain, source):
+        points = max(np.size(gate), np.size(drain), np.size(source))
+        gate, drain, source = (np.broadcast_to(np.asarray(value, float), (points,)) for value in (gate, drain, source))
+        return devices.terminal_series(table, gate, drain, source, body)
+    return evaluate
+
+
+def build_network(parameters, points=POINTS, linear_groups=()):
+    T, E = series.Terminal, series.Element
+    lo, means = parameters.lo, parameters.lo.means
+    phase = 2.0 * np.pi * np.arange(points) / points
+    vdd = means["vdd"]
+    index = {node: k for k, node in enumerate(NODES)}
+    lo_p, lo_n = lo.waveform("lo_qp", phase), lo.waveform("lo_qn", phase)
+    gate = 0.5 * (means["port_p"] + means["port_n"])
+    pair = table_series(parameters.tables["pair"])
+    switch = table_series(parameters.tables["switch"])
+    bleeder = table_series(parameters.tables["bleeder"], body=vdd)
+    follower = table_series(parameters.tables["follower"])
+    sink = table_series(parameters.tables["sink"])
+    node = lambda name: T(node=index[name])
+
+    elements = [
+        E("pair p", "transconductor", pair, T(held=gate, rf=1.0), node("cs_p"), T(held=0.0)),
+        E("pair n", "transconductor", pair, T(held=gate, rf=-1.0), node("cs_n"), T(held=0.0)),
+        E("switch 1", "quad", switch, T(held=lo_p), node("out_p"), node("cs_p")),
+        E("switch 2", "quad", switch, T(held=lo_n), node("out_n"), node("cs_p")),
+        E("switch 3", "quad", switch, T(held=lo_p), node("out_n"), node("cs_n")),
+        E("switch 4", "quad", switch, T(held=lo_n), node("out_p"), node("cs_n")),
+    ]
+    for side in ("p", "n"):
+        elements += [
+            E(f"bleeder {side}", "load", bleeder, T(held=means["vbp"]), node(f"out_{side}"), T(held=vdd)),
+            E(f"follower {side}", "follower", follower, node(f"xifbuf.gate_{side}"), T(held=vdd),
+              node(f"if_{side}")),
+            E(f"sink {side}", "follower", sink, T(held=means["vbn_if"]), node(f"if_{side}"), T(held=0.0)),
+        ]
+    for first, second, ohms in parameters.resistors:
+        far = node(second) if second in index else T(held=means.get(second, vdd if second == "vdd" else None))
+        if far.node is None and far.held is None:
+            raise SimulationError(f"no level for {second}, which a resistor on {first} reaches")
+        group = "load" if "out" in first else "follower"
+        elements.append(E(f"resistor {first}", group, series.Resistor(ohms), T(held=0.0), node(first), far))
+    elements.append(E("IF load", "follower", series.Resistor(IF_LOAD_OHMS), T(held=0.0), node("if_p"), node("if_n")))
+
+    start = np.array([means[name] for name in NODES])
+    return series.PeriodicNetwork(NODES, parameters.capacitance, elements, points=points,
+                                  start=np.tile(start, (points, 1)), linear_groups=linear_groups)
+
+
+def model_iip3(parameters, linear_groups=(), output=("if_p", "if_n"), points=POINTS):
+    network = build_network(parameters, points, linear_groups)
+    amplitude = parameters.lo.match * TWO_TONE_EMF
+    result = series.network_intermodulation(
+        network, series.NetworkOutput(nodes=(NODES.index(output[0]), NODES.index(output[1]))),
+        amplitude=amplitude)
+    # the transistor bench refers IIP3 to the available power of -25 dBm a tone
+    return result, network
+
+
+def available_iip3(result):
+    return tuple(series.TONE_DBM - 10.0 * math.log10(result.ratio(side)) for side in (0, 1))
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        return 1
+    try:
+        (work / ".spiceinit").write_text(_spiceinit())
+        parameters = collect_parameters(work, cells, header)
+        result, network = model_iip3(parameters)
+        low, high = available_iip3(result)
+        transistor = two_tone(work, cells, header)
+    except (OSError, SimulationError, tones.RecordError, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    model = min(low, high)
+    figures = {
+        "iip3_dbm": model,
+        "iip3_low_dbm": low,
+        "iip3_high_dbm": high,
+        "transistor_iip3_dbm": transistor["iip3_dbm"],
+        "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
+        "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
+        "iip3_error_db": abs(model - transistor["iip3_dbm"]),
+        "gain_db": 20.0 * math.log10(abs(result.fundamental[0]) * parameters.lo.match),
+        "transistor_gain_db": transistor["gain_db"],
+        "match": parameters.lo.match,
+        "c_cs_ff": parameters.capacitance[0, 0] * 1e15,
+        "c_out_ff": (parameters.capacitance[2, 2]) * 1e15,
+        "lo_mv": 1e3 * abs(parameters.lo.harmonics["lo_qp"][0][0] + parameters.lo.harmonics["lo_qn"][0][0]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
