@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 .PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean \
-	crossings compression drift slow_start
+	crossings compression drift slow_start s11 area datasheet
 
 all: netlist layout
 
@@ -20,7 +20,7 @@ setup:
 	if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		DEBIAN_FRONTEND=noninteractive apt-get install -y -q patch; fi
 	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check \
-		numpy==2.4.6 pytest==9.2.0 klayout==0.30.12
+		numpy==2.4.6 pytest==9.2.0 klayout==0.30.12 matplotlib==3.10.8
 
 netlist: $(NETLISTS)
 
@@ -63,13 +63,21 @@ iip2: netlist layout
 		status=$$?; { echo "# make iip2, $$(date -u +%Y-%m-%d), exit $$status"; cat build/iip2.txt; } > runs/iip2.txt; \
 		cat runs/iip2.txt; exit $$status
 
-# two-tone IIP3 and the delivered LO at four LO source levels, against the sizing run's optimum
-LO_LEVELS := 0.2,0.3,0.4472,0.8
+# two-tone gain and IIP3, and the LO fundamental at the quad gates, against the LO source power
+# at the locked corners: -6 to +6 dBm available in 2 dB steps, where lo_amp is the source EMF a
+# side (0.4472 V peak at 0 dBm). The notes above the last run in runs/lo_sweep.md are kept.
+LO_LEVELS := 0.2241,0.2822,0.3552,0.4472,0.563,0.7088,0.8923
 lo_sweep: netlist layout
-	{ echo "# make lo_sweep, $$(date -u +%Y-%m-%d): lo_amp is the LO source EMF a side, V peak"; \
-	  signoff sim signoff/cavmix.toml lobuf --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_lobuf; \
-	  signoff sim signoff/cavmix.toml twotone --corner typical --at lo_amp=$(LO_LEVELS) --out build/signoff/lo_sweep_twotone; \
-	} > build/lo_sweep.txt 2>&1; status=$$?; cp build/lo_sweep.txt runs/lo_sweep.txt; cat runs/lo_sweep.txt; exit $$status
+	( signoff sim signoff/cavmix.toml lobuf --corner $(LOCKED) --at lo_amp=$(LO_LEVELS) -j 2 \
+		--out build/signoff/lo_sweep_lobuf; lobuf=$$?; \
+	  signoff sim signoff/cavmix.toml twotone --corner $(LOCKED) --at lo_amp=$(LO_LEVELS) -j 2 \
+		--out build/signoff/lo_sweep_twotone; twotone=$$?; \
+	  exit $$((lobuf > twotone ? lobuf : twotone)) ) > build/lo_sweep.txt 2>&1; status=$$?; \
+	{ sed '/^## Last run/,$$d' runs/lo_sweep.md 2>/dev/null; \
+	  $(PYTHON) tools/records.py lo_sweep --status $$status --levels $(LO_LEVELS) build/lo_sweep.txt \
+		build/signoff/lo_sweep_lobuf build/signoff/lo_sweep_twotone; } > build/lo_sweep.md \
+		&& mv build/lo_sweep.md runs/lo_sweep.md || status=1; \
+	cat runs/lo_sweep.md; exit $$status
 
 clean:
 	rm -rf build
@@ -125,3 +133,21 @@ slow_start: netlist layout
 	{ echo "# make slow_start, $$(date -u +%Y-%m-%d), exit $$status"; cat build/slow_start.txt; } \
 		> runs/slow_start.txt; cat runs/slow_start.txt
 
+# the differential S11 curve from 2.3 to 2.5 GHz at the locked corners, from the curve that the
+# sparam deck writes into each run folder; the notes above the last run in runs/s11.md are kept
+s11: netlist layout
+	signoff sim signoff/cavmix.toml sparam --corner $(LOCKED) -j 2 --out build/signoff/s11 \
+		> build/s11.txt 2>&1; status=$$?; \
+	{ sed '/^## Last run/,$$d' runs/s11.md 2>/dev/null; \
+	  $(PYTHON) tools/records.py s11 --status $$status build/s11.txt build/signoff/s11; } \
+		> build/s11.md && mv build/s11.md runs/s11.md || status=1; \
+	cat runs/s11.md; exit $$status
+
+# bounding boxes of the drawn blocks, for the datasheet's area
+area: layout
+	{ sed '/^## Last run/,$$d' runs/area.md 2>/dev/null; $(PYTHON) tools/records.py area $(GDS); } \
+		> build/area.md && mv build/area.md runs/area.md && cat runs/area.md
+
+# the datasheet's plots, drawn from the records in runs/ alone; no simulation runs here
+datasheet:
+	$(PYTHON) tools/datasheet.py

@@ -14,5 +14,11 @@ let s11 = (z_port - 100) / (z_port + 100)
 let s11_db_curve = db(s11)
 meas ac s11_db max s11_db_curve
 meas ac s11_best_db min s11_db_curve
+
+* the curve for the datasheet (make s11)
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata s11.txt s11_db_curve
 .endc
 .end
