@@ -75,12 +75,16 @@ Recorded runs outside CI, each in runs/ with its date:
 | runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
 | runs/row_checks.md | each of the project's own rows in a case where it fails |
 | runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core |
+| `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm, four corners |
+| `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz at the four corners |
+| `make area` (runs/area.md) | the bounding boxes of the drawn blocks |
 
 ## Setting up and running
 
 The project needs the sign-off tool `signoff`, ngspice 45 with the kit's OSDI models, xschem,
 Magic, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11. `make setup` installs the rest
-(make, patch, numpy, pytest and the klayout module for the rule script). Two commands do everything on a fresh machine:
+(make, patch, numpy, pytest, the klayout module for the rule script and matplotlib for the
+datasheet's plots). Two commands do everything on a fresh machine:
 
 ```
 make setup signoff     # builds the netlists from xschem and runs the sign-off
@@ -97,8 +101,9 @@ with `signoff extract layout/extract.toml CELL` and merges its fingers into buil
 netlists that the sign-off simulates. Other targets: `make crossings`, `make compression`,
 `make drift` and `make slow_start` (above), `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
 `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
-and `make lo_sweep` runs the LO buffer and the two-tone bench at four LO source levels into
-runs/lo_sweep.txt.
+and `make lo_sweep` runs the LO buffer and the two-tone bench at seven LO source levels and
+the four corners into runs/lo_sweep.md. `make datasheet` draws the plots of doc/datasheet.md
+into doc/plots from the records in runs/ alone, and runs no simulation.
 
 ## Layout of the repository
 
@@ -108,10 +113,10 @@ runs/lo_sweep.txt.
 | spice/cavmix.spice | the hand-written top level with the estimated wire loads |
 | layout/ | the Magic Tcl scripts of the three drawn blocks, and the extraction configuration |
 | crossings/ | the crossing corners' configuration and limits, and the table writer, outside CI |
-| tools/ | the netlister, the rule script, the finger merge, the EXTBlock fix and the layout PNG writer |
+| tools/ | the netlister, the rule script, the finger merge, the EXTBlock fix, the layout PNG writer, the sweep records and the datasheet's plots |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
 | cavmix/ | the device fits, the time-varying power series, the sizing maps and the tone extractor |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests, and the planted faults in tests/faults/ |
 | runs/ | recorded runs |
-| doc/ | the design review table and the design failures |
+| doc/ | the datasheet and its plots, the design review table and the design failures |
