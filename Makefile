@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 .PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean \
-	crossings compression drift slow_start s11 area datasheet
+	crossings compression drift slow_start s11 area datasheet maps
 
 all: netlist layout
 
@@ -151,3 +151,20 @@ area: layout
 # the datasheet's plots, drawn from the records in runs/ alone; no simulation runs here
 datasheet:
 	$(PYTHON) tools/datasheet.py
+
+# the model's IIP3 maps at the locked corners: against the LO amplitude, and at five reference
+# currents, which move the pair bias with every other bias, with the two-tone run at three of them;
+# the notes above the last run in runs/model_maps.md are kept
+IREFS := 80u,90u,100u,110u,120u
+IREFS_TWOTONE := 80u,100u,120u
+maps: netlist layout
+	signoff sim crossings/cavmix_crossings.toml maps --corner $(LOCKED) --at iref=$(IREFS) -j 3 \
+		--out build/signoff/maps > build/maps.txt 2>&1; model=$$?; \
+	signoff sim crossings/cavmix_crossings.toml twotone --corner $(LOCKED) --at iref=$(IREFS_TWOTONE) -j 3 \
+		--out build/signoff/maps_twotone >> build/maps.txt 2>&1; twotone=$$?; \
+	status=$$((model > twotone ? model : twotone)); \
+	{ sed '/^## Last run/,$$d' runs/model_maps.md 2>/dev/null; \
+	  $(PYTHON) -m cavmix.maps record --status $$status build/maps.txt build/signoff/maps \
+		build/signoff/maps_twotone; } > build/model_maps.md && mv build/model_maps.md runs/model_maps.md \
+		|| status=1; \
+	cat runs/model_maps.md; exit $$status

@@ -6,11 +6,13 @@
 * supply_start (1 for a steady supply, 0 for a 10 ns ramp from zero).
 * dc_block is the bench's DC block on every RF and LO line; make slow_start raises it.
 .param dc_block=20p
+* iref is the reference current into ibias; make maps steps it
+.param iref=100u
 
 * supply and reference current
 vdd vdd 0 pwl(0 {vdd * supply_start} 10n {vdd})
 vss vss 0 0
-ibias vdd ibias pwl(0 {100u * supply_start} 10n 100u)
+ibias vdd ibias pwl(0 {iref * supply_start} 10n {iref})
 
 * RF: two tones a side, 50 ohm, DC block
 vrf_p rf_src_p rf_mid_p dc 0 ac {rf_ac} sin(0 {rf_amp} {rf_low} 0 0 0)

@@ -521,7 +521,7 @@ def terminal_series(table, gate, drain, source, body=0.0):
     return sign * current, sign * first, sign * second, sign * third
 
 
-TERMINAL_GATE = (0.0, 1.32, 0.01)
+TERMINAL_GATE = (-0.3, 1.32, 0.01)
 TERMINAL_DRAIN = (0.0, 1.32, 0.02)
 
 

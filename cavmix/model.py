@@ -59,7 +59,7 @@ LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", 
            "if_p", "if_n", "port_p", "port_n", "vbp", "vifb", "vbn_if", "vdd"]
 
 TWO_TONE_EMF = 25.15e-3
-POINTS = 128
+POINTS = 64
 
 
 # netlist
@@ -287,6 +287,8 @@ class Parameters:
     capacitance: np.ndarray
     resistors: list          # (node, held net or node, ohms)
     breakdown: dict = field(default_factory=dict)
+    termination_ohms: float = float("nan")
+    temperature: float = 27.0
 
 
 def collect_parameters(work, cells_path, header):
@@ -309,6 +311,11 @@ def collect_parameters(work, cells_path, header):
     # kit passives on the model's nodes
     index = {node: k for k, node in enumerate(NODES)}
     passives, touching = {}, []
+    termination = [instance for _, parent, instance in flat
+                   if parent == "cavmix_gm" and instance.model == "rppd" and set(instance.nodes[:2]) == {"rf_p", "ct"}]
+    if len(termination) != 1:
+        raise SimulationError(f"expected one rppd from rf_p to ct in cavmix_gm, found {len(termination)}")
+    passives[("rppd", termination[0].parameters)] = None
     for _, _, instance in flat:
         model = instance.model
         if model in ("cap_cmim", "cparasitic", "rppd", "rhigh", "capacitor"):
@@ -384,7 +391,12 @@ def collect_parameters(work, cells_path, header):
             "follower and sink")
         add(f"if_{side}", None, IF_LOAD_FARADS, "IF load")
 
-    return Parameters(tables, lo, capacitance, resistors, breakdown)
+    found = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    if not found:
+        raise SimulationError(f"{header} sets no .temp")
+    return Parameters(tables, lo, capacitance, resistors, breakdown,
+                      termination_ohms=1.0 / values[("rppd", termination[0].parameters)][0],
+                      temperature=float(found[1]))
 
 
 def table_series(table, body=0.0):
@@ -452,6 +464,67 @@ def available_iip3(result):
     return tuple(series.TONE_DBM - 10.0 * math.log10(result.ratio(side)) for side in (0, 1))
 
 
+# noise
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHMS = 50.0
+# channel noise 4 k T gamma (g_m + g_ds), which covers the saturated and the triode device alike
+CHANNEL_GAMMA = 1.0
+NOISE_FREQUENCY = 40e6
+NOISE_GROUPS = ("port source resistors", "input termination", "transconductor pair", "quad", "RL",
+                "bleeders", "IF follower")
+
+
+def noise_budget(parameters, network, frequency=NOISE_FREQUENCY, harmonics=8):
+    """Output noise density at the IF by contributor, and the DSB noise figure it gives.
+
+    An estimate: white sources only (no flicker), each modulated by the LO through its own
+    conductance, and folded from every LO harmonic up to the eighth. The source's noise counts
+    for the noise figure at the signal and image bands alone.
+    """
+    kelvin = parameters.temperature + 273.15
+    thermal = 4.0 * BOLTZMANN * kelvin
+    source, termination = SOURCE_OHMS, parameters.termination_ohms
+    gate_from_source = 4.0 * BOLTZMANN * REFERENCE_KELVIN * source * (termination / (source + termination)) ** 2
+    gate_from_termination = thermal * termination * (source / (source + termination)) ** 2
+
+    labels, injections = [], []
+    for index, element in enumerate(network.elements):
+        transconductance, output = network.element_conductances(index)
+        if element.group == "transconductor":
+            for label, density in (("port source resistors", gate_from_source),
+                                   ("input termination", gate_from_termination)):
+                labels.append(label)
+                injections.append(network.element_injection(index, density * transconductance**2))
+            group = "transconductor pair"
+        elif element.name.startswith("switch"):
+            group = "quad"
+        elif element.name.startswith("bleeder"):
+            group = "bleeders"
+        elif element.name.startswith("resistor out"):
+            group = "RL"
+        else:
+            group = "IF follower"
+        if isinstance(element.series, series.Resistor):
+            density = thermal * element.series.conductance
+        else:
+            density = CHANNEL_GAMMA * thermal * (transconductance + output)
+        labels.append(group)
+        injections.append(network.element_injection(index, density))
+
+    output = (NODES.index("if_p"), NODES.index("if_n"))
+    orders, folded = network.noise_folding(frequency, injections, output, harmonics)
+    budget = {group: 0.0 for group in NOISE_GROUPS}
+    for label, powers in zip(labels, folded):
+        budget[label] += float(powers.sum())
+    sidebands = np.isin(orders, (-1, 1))
+    signal = sum(float(powers[sidebands].sum()) for label, powers in zip(labels, folded)
+                 if label == "port source resistors")
+    total = sum(budget.values())
+    return budget, total, 10.0 * math.log10(total / signal)
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -465,6 +538,7 @@ def main():
         parameters = collect_parameters(work, cells, header)
         result, network = model_iip3(parameters)
         low, high = available_iip3(result)
+        budget, total, noise_figure = noise_budget(parameters, network)
         transistor = two_tone(work, cells, header)
     except (OSError, SimulationError, tones.RecordError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -485,7 +559,11 @@ def main():
         "c_cs_ff": parameters.capacitance[0, 0] * 1e15,
         "c_out_ff": (parameters.capacitance[2, 2]) * 1e15,
         "lo_mv": 1e3 * abs(parameters.lo.harmonics["lo_qp"][0][0] + parameters.lo.harmonics["lo_qn"][0][0]),
+        "nf_dsb_db": noise_figure,
+        "noise_nv": 1e9 * math.sqrt(total),
     }
+    for group, power in budget.items():
+        figures["noise_" + group.replace(" ", "_") + "_pct"] = 100.0 * power / total
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

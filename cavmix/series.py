@@ -615,6 +615,46 @@ class PeriodicNetwork:
         own = np.einsum("pi,pi->p", first, self._local_kernel(index, self.x3(fa, fb, fc), 0.0))
         return own + self._third_right(fa, fb, fc, index)
 
+    # noise: white sources, each modulated over the LO period, folded into one output frequency
+
+    def noise_folding(self, frequency, injections, output, harmonics=8):
+        """|c_n|^2 for each source and each n in -harmonics..harmonics: the output power at
+        frequency from a unit white source near frequency - n f_LO.
+
+        injections holds, per source, the current injected into each node at each phase (phases x
+        nodes), the square root of the source's density being folded into it. output is a pair of
+        nodes.
+        """
+        orders = np.arange(-harmonics, harmonics + 1)
+        folded = np.zeros((len(injections), orders.size))
+        right = np.stack([np.asarray(injection, complex) for injection in injections])
+        for column, order in enumerate(orders):
+            source = frequency - order * self.lo_frequency
+            key = ("noise", round(source, 3))
+            if key not in self._inverses:
+                operator = np.kron(2j * np.pi * source * np.eye(self.points) + self.derivative,
+                                   self.capacitance).astype(complex)
+                for point in range(self.points):
+                    block = slice(point * self.size, (point + 1) * self.size)
+                    operator[block, block] += self.jacobian[point]
+                self._inverses[key] = np.linalg.inv(operator)
+            kernels = (self._inverses[key] @ right.reshape(len(injections), -1).T).T
+            kernels = kernels.reshape(len(injections), self.points, self.size)
+            waveform = kernels[:, :, output[0]] - kernels[:, :, output[1]]
+            coefficient = np.mean(waveform * np.exp(-1j * order * self.phase)[None, :], axis=1)
+            folded[:, column] = np.abs(coefficient) ** 2
+        return orders, folded
+
+    def element_conductances(self, index):
+        """|dI/dV_G| and |dI/dV_D| of an element at each phase."""
+        first = self._local[index][1]
+        return np.abs(first[:, 0]), np.abs(first[:, 1])
+
+    def element_injection(self, index, density):
+        """A current source across an element (drain to source) with the given density per phase."""
+        return np.sqrt(np.broadcast_to(np.asarray(density, float), (self.points,)))[:, None] \
+            * self._incidence[index][None, :]
+
     # IF parts
 
     def down(self, waveform):

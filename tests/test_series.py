@@ -359,7 +359,7 @@ def test_terminal_series_turns_a_pmos_around():
 
 
 def test_garbled_terminal_sweep_fails():
-    gates = np.arange(0.0, 1.32001, 0.01)
+    gates = np.round(np.arange(devices.TERMINAL_GATE[0], devices.TERMINAL_GATE[1] + 1e-6, 0.01), 6)
     drains = np.arange(0.0, 1.32001, 0.02)
     rows = [f"{d:.4f} {1e-6 * g * d:.6e} {g:.4f} 0" for g in gates for d in drains]
     table = devices.parse_terminal_sweep("\n".join(rows), (0.0,))

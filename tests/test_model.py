@@ -1,0 +1,95 @@
+import os
+
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cavmix import model, series
+from cavmix.devices import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def flat():
+    return model.flatten(model.parse_cells((CASES / "model_cells.spice").read_text()))
+
+
+def test_flatten_names_nets_as_the_top_level(flat):
+    names = {(parent, instance.name): instance.nodes for _, parent, instance in flat}
+    assert names[("cavmix_gm", "X1")] == ["vss", "rf_p", "cs_p", "vss"]
+    assert names[("cavmix_ifbuf", "XC1")] == ["xifbuf.gate_p", "out_p"]
+    assert names[("cavmix", "xw_cs_p_top")] == ["cs_p", "vss"]
+    assert names[("cavmix_gm", "Cw13")] == ["cs_p", "rf_p"]
+
+
+def test_roles_are_found_by_their_nets(flat):
+    # extraction may swap drain and source, and a block may come as several merged devices
+    assert [instance.name for instance in model.mos_role(flat, "pair")] == ["X1"]
+    switches = model.mos_role(flat, "switch")
+    assert [instance.name for instance in switches] == ["X0", "X1"]
+    assert sum(model.multiplier(instance) for instance in switches) == 32
+    assert [instance.name for instance in model.mos_role(flat, "follower")] == ["XM1"]
+    assert model.unit_parameters(switches[0]) == "w=2u l=0.13u ng=1 m=1"
+
+
+def test_a_missing_role_fails(flat):
+    without = [entry for entry in flat if entry[2].name != "XM3"]
+    with pytest.raises(SimulationError):
+        model.mos_role(without, "sink")
+
+
+def test_lo_waveform_from_its_harmonics():
+    lo = model.LoRun(means={"lo_qp": 0.87}, harmonics={"lo_qp": [(0.28, 0.5), (0.0, 0.0), (0.017, -1.0)]},
+                     match=0.5)
+    phase = np.linspace(0.0, 2.0 * np.pi, 64, endpoint=False)
+    expected = 0.87 + 0.28 * np.cos(phase + 0.5) + 0.017 * np.cos(3 * phase - 1.0)
+    assert np.allclose(lo.waveform("lo_qp", phase), expected)
+
+
+def resistor_pair(resistance, capacitance, points=16):
+    terminal, element = series.Terminal, series.Element
+    elements = [element(f"r{node}", "load", series.Resistor(resistance), terminal(), terminal(node=node),
+                        terminal(held=0.0)) for node in (0, 1)]
+    return series.PeriodicNetwork(["a", "b"], np.diag([capacitance, capacitance]), elements, points=points)
+
+
+def test_noise_of_two_resistors():
+    # each resistor's own noise current 4kT/R across it gives 4kTR/(1 + (w R C)^2) at its node;
+    # nothing is pumped, so nothing folds from the LO harmonics
+    resistance, capacitance, frequency = 1e3, 1e-12, 40e6
+    network = resistor_pair(resistance, capacitance)
+    thermal = 4.0 * model.BOLTZMANN * 300.0
+    injections = [network.element_injection(index, thermal / resistance) for index in (0, 1)]
+    orders, folded = network.noise_folding(frequency, injections, (0, 1), harmonics=3)
+    expected = thermal * resistance / (1.0 + (2 * math.pi * frequency * resistance * capacitance) ** 2)
+    for powers in folded:
+        assert powers[orders == 0][0] == pytest.approx(expected, rel=1e-9)
+        assert np.all(powers[orders != 0] < 1e-12 * expected)
+
+
+def test_noise_of_a_pumped_resistor_folds():
+    # a conductance switched by the LO between two values folds noise from the LO harmonics
+    terminal, element = series.Terminal, series.Element
+    points = 32
+    phase = 2.0 * np.pi * np.arange(points) / points
+
+    class Pumped:
+        def __call__(self, gate, drain, source):
+            conductance = 1e-3 * (1.5 + np.cos(phase))
+            first = np.zeros((points, 3))
+            first[:, 1], first[:, 2] = conductance, -conductance
+            return (conductance * (drain - source), first, np.zeros((points, 3, 3)), np.zeros((points, 3, 3, 3)))
+
+    elements = [element("pumped", "load", Pumped(), terminal(), terminal(node=0), terminal(held=0.0)),
+                element("fixed", "load", series.Resistor(1e3), terminal(), terminal(node=1), terminal(held=0.0))]
+    network = series.PeriodicNetwork(["a", "b"], np.diag([1e-15, 1e-15]), elements, points=points)
+    orders, folded = network.noise_folding(40e6, [network.element_injection(1, 1.0)], (0, 1), harmonics=2)
+    assert folded[0][orders == 0][0] == pytest.approx(1e6, rel=1e-3)
+    orders, folded = network.noise_folding(40e6, [network.element_injection(0, 1.0)], (0, 1), harmonics=2)
+    assert folded[0][orders == 1][0] > 1e-2 * folded[0][orders == 0][0]
