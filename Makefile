@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 .PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean \
-	crossings compression drift slow_start s11 area datasheet maps
+	crossings compression drift slow_start s11 area datasheet maps model
 
 all: netlist layout
 
@@ -168,3 +168,13 @@ maps: netlist layout
 		build/signoff/maps_twotone; } > build/model_maps.md && mv build/model_maps.md runs/model_maps.md \
 		|| status=1; \
 	cat runs/model_maps.md; exit $$status
+
+# the model bench at the locked corners, with its noise budget; the notes above the last run in
+# runs/model.md are kept
+model: netlist layout
+	signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 --out build/signoff/model \
+		> build/model.txt 2>&1; status=$$?; \
+	{ sed '/^## Last run/,$$d' runs/model.md 2>/dev/null; \
+	  $(PYTHON) tools/records.py model --status $$status build/model.txt; } > build/model.md \
+		&& mv build/model.md runs/model.md || status=1; \
+	cat runs/model.md; exit $$status

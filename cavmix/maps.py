@@ -38,20 +38,30 @@ def lo_millivolts(parameters):
 
 
 def iip3_at(parameters, scale):
+    """Model IIP3 and conversion gain with the LO swing scaled."""
     result, network = model.model_iip3(scaled(parameters, scale))
-    return min(model.available_iip3(result)), network
+    gain = 20.0 * math.log10(abs(result.fundamental[0]) * parameters.lo.match)
+    return min(model.available_iip3(result)), gain, network
+
+
+# A small LO leaves the pair half switched, where IM3 can cancel while the gain collapses, so the
+# optimum is sought only where the gain is within this much of the map's best
+SWITCHING_LOSS_DB = 1.5
 
 
 def lo_map(parameters):
-    values = [iip3_at(parameters, scale)[0] for scale in LO_SCALES]
-    best = int(np.argmax(values))
-    if 0 < best < len(LO_SCALES) - 1:
+    points = [iip3_at(parameters, scale)[:2] for scale in LO_SCALES]
+    values = [iip3 for iip3, _ in points]
+    gains = [gain for _, gain in points]
+    switching = [gain >= max(gains) - SWITCHING_LOSS_DB for gain in gains]
+    best = max((index for index in range(len(LO_SCALES)) if switching[index]), key=lambda index: values[index])
+    inside = 0 < best < len(LO_SCALES) - 1 and switching[best - 1]
+    if inside:
         optimum = series.golden_maximum(lambda scale: iip3_at(parameters, scale)[0],
                                         LO_SCALES[best - 1], LO_SCALES[best + 1], tolerance=0.01)
-        inside = True
     else:
-        optimum, inside = LO_SCALES[best], False
-    return values, optimum, iip3_at(parameters, optimum)[0], inside
+        optimum = LO_SCALES[best]
+    return values, gains, optimum, iip3_at(parameters, optimum)[0], inside
 
 
 # the record of make maps
@@ -87,10 +97,11 @@ def record(arguments):
              "equations with its parameters from block runs at each point; the transistor IIP3 is the two-tone "
              "bench of the same netlist.", ""]
     lines += ["### IIP3 against the LO amplitude", "",
-              "| Corner | LO at the quad (mV) | Model IIP3 (dBm) |", "|---|---|---|"]
+              "| Corner | LO at the quad (mV) | Model IIP3 (dBm) | Model gain (dB) |", "|---|---|---|---|"]
     for corner, reference, values, _ in points:
         if microamps(reference) == 100.0:
-            lines += [f"| {corner} | {lo:.1f} | {iip3:.2f} |" for lo, iip3 in zip(values["lo_mv"], values["iip3_dbm"])]
+            lines += [f"| {corner} | {lo:.1f} | {iip3:.2f} | {gain:.2f} |"
+                      for lo, iip3, gain in zip(values["lo_mv"], values["iip3_dbm"], values["gain_db"])]
     lines += ["", "### The LO optimum that C_cs sets", "",
               "| Corner | C_cs (fF) | Delivered LO (mV) | Model IIP3 there (dBm) | Optimum LO (mV) | "
               "Model IIP3 at the optimum (dBm) |", "|---|---|---|---|---|---|"]
@@ -133,22 +144,22 @@ def main():
     try:
         (work / ".spiceinit").write_text(_spiceinit())
         parameters = model.collect_parameters(work, cells, header)
-        iip3, network = iip3_at(parameters, 1.0)
+        iip3, _, network = iip3_at(parameters, 1.0)
         pair_ma = 1e3 * float(np.mean(network._local[0][0]))
-        values, optimum, best, inside = lo_map(parameters)
+        values, gains, optimum, best, inside = lo_map(parameters)
     except (OSError, SimulationError, ValueError, RuntimeError) as error:
         print(f"maps: {error}", file=sys.stderr)
         return 1
 
     delivered = lo_millivolts(parameters)
-    record = {"lo_mv": [delivered * scale for scale in LO_SCALES], "iip3_dbm": values,
+    found = {"lo_mv": [delivered * scale for scale in LO_SCALES], "iip3_dbm": values, "gain_db": gains,
               "delivered_mv": delivered, "optimum_mv": delivered * optimum, "optimum_inside": inside,
               "iip3_at_optimum_dbm": best, "iip3_dbm_at_delivered": iip3, "pair_ma": pair_ma,
               "c_cs_ff": parameters.capacitance[0, 0] * 1e15}
-    (work / "maps.json").write_text(json.dumps(record, indent=1) + "\n")
+    (work / "maps.json").write_text(json.dumps(found, indent=1) + "\n")
     figures = {"iip3_dbm": iip3, "pair_ma": pair_ma, "lo_mv": delivered, "lo_optimum_mv": delivered * optimum,
                "iip3_optimum_dbm": best, "optimum_inside": 1.0 if inside else 0.0,
-               "c_cs_ff": record["c_cs_ff"]}
+               "c_cs_ff": found["c_cs_ff"]}
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1

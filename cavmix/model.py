@@ -464,6 +464,19 @@ def available_iip3(result):
     return tuple(series.TONE_DBM - 10.0 * math.log10(result.ratio(side)) for side in (0, 1))
 
 
+GROUPS = ("transconductor", "quad", "load", "follower")
+
+
+def block_shares(parameters):
+    """IIP3 of each block alone, every other block made linear, for the budget of IM3."""
+    shares = {}
+    for group in GROUPS:
+        others = tuple(other for other in GROUPS if other != group)
+        result, _ = model_iip3(parameters, linear_groups=others)
+        shares[f"iip3_{group}_alone_dbm"] = min(available_iip3(result))
+    return shares
+
+
 # noise
 
 BOLTZMANN = 1.380649e-23
@@ -539,6 +552,7 @@ def main():
         result, network = model_iip3(parameters)
         low, high = available_iip3(result)
         budget, total, noise_figure = noise_budget(parameters, network)
+        shares = block_shares(parameters)
         transistor = two_tone(work, cells, header)
     except (OSError, SimulationError, tones.RecordError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -563,7 +577,8 @@ def main():
         "noise_nv": 1e9 * math.sqrt(total),
     }
     for group, power in budget.items():
-        figures["noise_" + group.replace(" ", "_") + "_pct"] = 100.0 * power / total
+        figures["noise_" + group.lower().replace(" ", "_") + "_pct"] = 100.0 * power / total
+    figures.update(shares)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -91,14 +91,19 @@ configuration, which prints every figure at each corner.
      - medium
      - The noise budget left out the bleeders, whose gm exceeds the pair's.
      - Bleeders budgeted in the noise figure, which is expected to miss its stretch row.
-     - Not covered yet: the noise bench is not built and stands in the pending list.
+     - noise bench at every corner, the stretch row ``noise_figure`` (an estimate from .noise at
+       16 frozen LO phases, runs/noise.md): 12.8 / 11.9 / 14.6 / 11.5 dB, missed at typical and
+       slow_hot. The bleeders give 44 to 48 % of the output noise. The model's own budget
+       (model bench, runs/model.md) puts them at 38 to 42 % and its estimate within 0.2 dB of
+       the bench's.
    * - DR-10
      - medium
      - The 2 pF load modulates a 0.4 mA follower by about 20 % at 60 to 80 MHz, which limits
        the IF buffer's IIP3 share.
      - Followers carry 0.5 mA a side.
-     - twotone bench at every corner. The IF buffer's own IM3 from a block run is not
-       recorded yet.
+     - twotone bench at every corner. The model bench takes the followers with their sinks,
+       gate network and the 2 pF load into its equations and prints the IIP3 of each block alone
+       (runs/model.md): the followers alone give +18.9 dBm at typical, far above the others.
 
 Review of the first cut
 -----------------------
@@ -177,8 +182,8 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
      - The IF output folds back above -3 dBm.
      - Explained: the IF followers clip first, and the transconductor's rectified current
        pulls their AC-coupled gates down for about 150 ns (doc/failures.md).
-     - ``make compression`` (runs/compression.md). Not in the datasheet yet: the datasheet is
-       not written.
+     - ``make compression`` (runs/compression.md); the datasheet shows the curve and states the
+       fold-back.
    * - FC-9
      - medium
      - The IF output drifts inside the two-tone record; IIP2 moves with its drift fit.
@@ -191,7 +196,16 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
    * - FC-10
      - high
      - The analysis holds the quad's drains; +10.3 dBm predicted against +1.18 dBm.
-     - The series must take the output network.
-     - Not covered yet: the per-corner model and its row ``model_iip3`` stand in the pending
-       list.
+     - The model solves the mixer's node equations over the LO period (cavmix.series,
+       PeriodicNetwork): both common-source nodes with C_cs, the outputs with RL, bleeders and
+       their capacitors, the follower gates and the IF load, each device read in V_GS, V_DS and
+       V_SB from its sweep at the corner. Scratch runs found a second cause that the finding did
+       not name: the LO buffer's third harmonic (-24 dBc) and its common mode at twice the LO set
+       the lower IM3 product, so the model takes each gate's LO waveform to its eighth harmonic
+       from the LO run.
+     - Row ``model_iip3`` at every corner (model bench): the model reads +5.29 / +3.52 / +4.26 /
+       +5.42 dBm against +5.62 / +3.78 / +4.46 / +5.24 dBm, within 0.33 dB. Tests in
+       ``test_series.py``: with the drains held it equals the pair series, square-law devices
+       give the hand-derived IM3, and the zero-frequency limit equals the network without
+       capacitance.
 

@@ -272,12 +272,133 @@ def plot_s11(runs):
     return figure, run
 
 
+# IIP3 maps from the model, with transistor points
+
+def section_table(run, heading, columns):
+    """The table under a '### heading' of a run."""
+    start = next((index for index, line in enumerate(run.lines) if line.strip() == f"### {heading}"), None)
+    if start is None:
+        raise RecordError(f"{run.path}: the last run has no section '{heading}'")
+    end = next((index for index in range(start + 1, len(run.lines)) if run.lines[index].startswith("#")),
+               len(run.lines))
+    return table(Run(run.path, run.target, run.date, run.status, run.source, run.lines[start + 1:end]), columns)
+
+
+def read_maps(path):
+    run = last_run(path, "maps")
+    lo_columns = ["Corner", "LO at the quad (mV)", "Model IIP3 (dBm)"]
+    lo_map = {}
+    for row in section_table(run, "IIP3 against the LO amplitude", lo_columns):
+        lo_map.setdefault(row["Corner"], []).append(
+            (number(run, row[lo_columns[1]], "LO amplitude"), number(run, row[lo_columns[2]], "model IIP3")))
+    optimum_columns = ["Corner", "Delivered LO (mV)", "Model IIP3 there (dBm)", "Optimum LO (mV)",
+                       "Model IIP3 at the optimum (dBm)"]
+    optima = {}
+    for row in section_table(run, "The LO optimum that C_cs sets", optimum_columns):
+        optima[row["Corner"]] = (number(run, row[optimum_columns[1]], "delivered LO"),
+                                 number(run, row[optimum_columns[2]], "IIP3 at the delivered LO"),
+                                 number(run, row[optimum_columns[3]].split(" ")[0], "optimum LO"),
+                                 number(run, row[optimum_columns[4]], "IIP3 at the optimum"))
+    bias_columns = ["Corner", "Reference (uA)", "Pair current, model (mA)", "Model IIP3 (dBm)",
+                    "Transistor IIP3 (dBm)"]
+    bias = {}
+    for row in section_table(run, "IIP3 against the pair bias, set by the reference current", bias_columns):
+        transistor = None if row[bias_columns[4]] == "-" else number(run, row[bias_columns[4]], "transistor IIP3")
+        bias.setdefault(row["Corner"], []).append(
+            (number(run, row[bias_columns[1]], "reference"), number(run, row[bias_columns[2]], "pair current"),
+             number(run, row[bias_columns[3]], "model IIP3"), transistor))
+    for corner, points in lo_map.items():
+        check_points(run, f"the LO map at {corner}", points)
+        if corner not in optima:
+            raise RecordError(f"{run.path}: no LO optimum at {corner}")
+    for corner, points in bias.items():
+        check_points(run, f"the bias map at {corner}", points)
+    return run, lo_map, optima, bias
+
+
+def plot_maps(runs):
+    run, lo_map, optima, bias = read_maps(runs / "model_maps.md")
+    _, sweep = read_lo_sweep(runs / "lo_sweep.md")
+    figure, (lo_axes, bias_axes) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, points in lo_map.items():
+        color, marker = CORNER_STYLE.get(corner, ("tab:gray", "."))
+        lo_axes.plot([lo for lo, _ in points], [iip3 for _, iip3 in points], color=color, label=corner)
+        delivered, at_delivered, optimum, at_optimum = optima[corner]
+        lo_axes.plot([delivered], [at_delivered], color=color, marker="o", markerfacecolor="white", markersize=6)
+        lo_axes.plot([optimum], [at_optimum], color=color, marker="*", markersize=8)
+        measured = sweep.get(corner, [])
+        lo_axes.plot([point.lo_mv for point in measured], [point.iip3_dbm for point in measured], color=color,
+                     marker=marker, linestyle="none", markersize=4)
+    for corner, points in bias.items():
+        color, marker = CORNER_STYLE.get(corner, ("tab:gray", "."))
+        points = sorted(points, key=lambda point: point[1])
+        bias_axes.plot([point[1] for point in points], [point[2] for point in points], color=color, label=corner)
+        measured = [point for point in points if point[3] is not None]
+        bias_axes.plot([point[1] for point in measured], [point[3] for point in measured], color=color,
+                       marker=marker, linestyle="none", markersize=4)
+        chosen = [point for point in points if abs(point[0] - 100.0) < 1e-6]
+        bias_axes.plot([point[1] for point in chosen], [point[2] for point in chosen], color=color, marker="o",
+                       markerfacecolor="white", markersize=6)
+    lo_axes.set_xlabel("LO at the quad gates (mV peak differential)")
+    bias_axes.set_xlabel("Pair current, model (mA a side)")
+    for axes in (lo_axes, bias_axes):
+        axes.set_ylabel("IIP3 (dBm)")
+        axes.axhline(2.0, color="0.6", linestyle=":", linewidth=1)
+        axes.grid(True, linewidth=0.4)
+    lo_axes.legend(fontsize=7)
+    figure.suptitle("IIP3 maps: model lines, transistor points, design point open, optimum star", fontsize=9)
+    return figure, run
+
+
+# noise budget from the model
+
+MODEL_NOISE_GROUPS = ["port source resistors", "input termination", "transconductor pair", "quad", "RL", "bleeders",
+                      "IF follower"]
+
+
+def read_model(path):
+    run = last_run(path, "model")
+    columns = ["Corner", "Output (nV/rtHz)"] + MODEL_NOISE_GROUPS
+    start = next((index for index, line in enumerate(run.lines) if line.startswith("Model noise budget")), None)
+    if start is None:
+        raise RecordError(f"{run.path}: the last run has no model noise budget")
+    rows = table(Run(run.path, run.target, run.date, run.status, run.source, run.lines[start:]), columns)
+    budget = {}
+    for row in rows:
+        budget[row["Corner"]] = [number(run, row[group], f"{group} at {row['Corner']}") for group in MODEL_NOISE_GROUPS]
+    figures = {row["Corner"]: row for row in table(run, ["Corner", "Model NF, estimate (dB)"])}
+    noise_figure = {corner: number(run, row["Model NF, estimate (dB)"], f"model NF at {corner}")
+                    for corner, row in figures.items()}
+    return run, budget, noise_figure
+
+
+def plot_noise(runs):
+    run, budget, noise_figure = read_model(runs / "model.md")
+    figure, axes = plt.subplots(figsize=SIZE)
+    corners = list(budget)
+    bottom = [0.0] * len(corners)
+    colors = plt.get_cmap("tab10").colors
+    for index, group in enumerate(MODEL_NOISE_GROUPS):
+        shares = [budget[corner][index] for corner in corners]
+        axes.bar(corners, shares, bottom=bottom, color=colors[index], label=group, width=0.6)
+        bottom = [low + share for low, share in zip(bottom, shares)]
+    for position, corner in enumerate(corners):
+        axes.annotate(f"NF {noise_figure[corner]:.1f} dB", (position, 101), ha="center", fontsize=8)
+    axes.set_ylim(0, 112)
+    axes.set_ylabel("Share of the output noise at 40 MHz (%)")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    figure.suptitle("Output noise budget from the model (an estimate for a clocked circuit)", fontsize=10)
+    return figure, run
+
+
 # the plots in the order the datasheet shows them; each function reads its own record and
 # returns the figure with the run that it came from
 PLOTS = {
     "lo_sweep.png": plot_lo_sweep,
     "compression.png": plot_compression,
     "s11.png": plot_s11,
+    "maps.png": plot_maps,
+    "noise.png": plot_noise,
 }
 
 

@@ -135,6 +135,67 @@ def area(arguments):
     return lines
 
 
+MODEL_GROUPS = ["port_source_resistors", "input_termination", "transconductor_pair", "quad", "rl", "bleeders",
+                "if_follower"]
+MODEL_SHARES = ["transconductor", "quad", "load", "follower"]
+
+
+NOISE_HEADINGS = ["port source resistors", "input termination", "transconductor pair", "quad", "RL", "bleeders",
+                  "IF follower"]
+
+
+def bench_figures(log, bench):
+    """The figures that signoff sim printed for a bench, by corner: 'BENCH CORNER: a=1, b=2'."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        if line.startswith(f"{bench} ") and ": " in line:
+            where, _, rest = line[len(bench) + 1:].partition(": ")
+            pairs = [item.split("=", 1) for item in rest.split(", ") if "=" in item]
+            try:
+                found[where.strip()] = {name.strip(): float(value) for name, value in pairs}
+            except ValueError as garbled:
+                raise RecordError(f"{log}: unreadable figures for {where}: {garbled}") from garbled
+    return found
+
+
+def model(arguments):
+    figures = bench_figures(arguments.log, "model")
+    corners = arguments.corners.split(",")
+    missing = [corner for corner in corners if corner not in figures]
+    lines = [
+        f"make model, {today()}, exit {arguments.status}. The model bench at each locked corner: the "
+        "model's IIP3 and gain against the two-tone run of the same netlist, and the model's noise "
+        "estimate at 40 MHz.",
+        "",
+        "| Corner | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Error (dB) | Model gain (dB) | "
+        "Transistor gain (dB) | C_cs (fF) | LO at the quad (mV) | Model NF, estimate (dB) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        values = figures.get(corner, {})
+        take = lambda name, digits: cell(values.get(name), digits)
+        lines.append(f"| {corner} | {take('iip3_dbm', 2)} | {take('transistor_iip3_dbm', 2)} | "
+                     f"{take('iip3_error_db', 2)} | {take('gain_db', 2)} | {take('transistor_gain_db', 2)} | "
+                     f"{take('c_cs_ff', 1)} | {take('lo_mv', 1)} | {take('nf_dsb_db', 2)} |")
+    lines += ["", "Model noise budget at 40 MHz, share of the output noise power (%):", "",
+              "| Corner | Output (nV/rtHz) | " + " | ".join(NOISE_HEADINGS) + " |",
+              "|---|---|" + "---|" * len(MODEL_GROUPS)]
+    for corner in corners:
+        values = figures.get(corner, {})
+        shares = [cell(values.get(f"noise_{group}_pct"), 1) for group in MODEL_GROUPS]
+        lines.append(f"| {corner} | {cell(values.get('noise_nv'), 2)} | " + " | ".join(shares) + " |")
+    lines += ["", "IIP3 of each block alone in the model, the others made linear (dBm):", "",
+              "| Corner | " + " | ".join(MODEL_SHARES) + " |", "|---|" + "---|" * len(MODEL_SHARES)]
+    for corner in corners:
+        values = figures.get(corner, {})
+        lines.append(f"| {corner} | " + " | ".join(cell(values.get(f"iip3_{group}_alone_dbm"), 2)
+                                                  for group in MODEL_SHARES) + " |")
+    if missing:
+        lines += ["", f"No model figures for {', '.join(missing)}."]
+    lines += ["", "signoff sim output:", ""] + ["    " + line for line in verdict_lines(arguments.log)]
+    return lines
+
+
 def today():
     return datetime.datetime.now(datetime.timezone.utc).date().isoformat()
 
@@ -157,11 +218,16 @@ def main(argv=None):
     match.add_argument("log")
     match.add_argument("folder", help="signoff sim output folder of the sparam runs")
 
+    figures = commands.add_parser("model")
+    figures.add_argument("--status", type=int, required=True)
+    figures.add_argument("--corners", default=",".join(LOCKED))
+    figures.add_argument("log")
+
     boxes = commands.add_parser("area")
     boxes.add_argument("gds", nargs="+")
 
     arguments = parser.parse_args(argv)
-    write = {"lo_sweep": lo_sweep, "s11": s11, "area": area}[arguments.command]
+    write = {"lo_sweep": lo_sweep, "s11": s11, "area": area, "model": model}[arguments.command]
     try:
         lines = write(arguments)
     except (RecordError, OSError, ValueError) as error:

@@ -2,7 +2,7 @@
 
 cavmix is a double-balanced CMOS Gilbert-cell downconversion mixer for a low-IF receiver on IHP
 SG13G2. It takes the 2.4 GHz ISM band to an IF of tens of MHz, runs from 1.08 to 1.32 V and from
--20 to 85 C, and uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only. The RF port is a
+-20 to 85 C, and uses sg13_lv MOS, rppd and rhigh resistors and cap_cmim capacitors only. The RF port is a
 100 ohm differential resistive match into a pseudo-differential NMOS transconductor with grounded
 sources. An NMOS switching quad steers its current into rppd loads with PMOS bleeders, a
 resistor-loaded LO buffer sets the LO amplitude at the quad gates, and NMOS source followers
@@ -52,8 +52,10 @@ specification's; rows not met, and parts not built, stand in signoff/pending.
 | LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | at most 3 | extracted core |
 | Supply power (mW) | 11.07 | | | | at most 16 | extracted core |
 | IIP2, worst of 4 seeds, after 100 ns of settling (dBm) | +29.5 | | | | at least +40, stretch, **not met** | extracted core |
-| Noise figure | not built | | | | at most 12 dB, stretch | |
-| Model IIP3 error | not built | | | | at most 2 dB | |
+| DSB noise figure at 40 MHz, estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | at most 12, stretch, **not met** at typical and slow_hot | .noise at 16 frozen LO phases, extracted core |
+| Model IIP3 (dBm) | +5.29 | +3.52 | +4.26 | +5.42 | | model, parameters from block runs of the extracted core |
+| Model IIP3 error against the transistors (dB) | 0.33 | 0.26 | 0.20 | 0.19 | at most 2 | model bench |
+| Model noise figure, estimate (dB) | 12.72 | 11.67 | 14.58 | 11.30 | | model |
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
 slow_hot (ss, 1.08 V, 85 C, passives bcs) and fast_cold (ff, 1.32 V, -20 C, passives wcs). The
@@ -78,6 +80,9 @@ Recorded runs outside CI, each in runs/ with its date:
 | `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm, four corners |
 | `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz at the four corners |
 | `make area` (runs/area.md) | the bounding boxes of the drawn blocks |
+| `make model` (runs/model.md) | the model bench at the four corners: model and transistor IIP3, the IIP3 of each block alone, and the model's noise budget |
+| `make maps` (runs/model_maps.md) | the model's IIP3 against the LO amplitude, with the optimum that C_cs sets, and against the pair bias, with the two-tone run at three reference currents |
+| runs/noise.md | the noise bench's method and its budget by contributor at the four corners |
 
 ## Setting up and running
 
@@ -102,7 +107,7 @@ netlists that the sign-off simulates. Other targets: `make crossings`, `make com
 `make drift` and `make slow_start` (above), `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
 `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
 and `make lo_sweep` runs the LO buffer and the two-tone bench at seven LO source levels and
-the four corners into runs/lo_sweep.md. `make datasheet` draws the plots of doc/datasheet.md
+the four corners into runs/lo_sweep.md. `make model` runs the model bench at the four corners into runs/model.md, and `make maps` the model's IIP3 maps, with two-tone runs beside them, into runs/model_maps.md (about 25 minutes). `make datasheet` draws the plots of doc/datasheet.md
 into doc/plots from the records in runs/ alone, and runs no simulation.
 
 ## Layout of the repository
@@ -115,7 +120,7 @@ into doc/plots from the records in runs/ alone, and runs no simulation.
 | crossings/ | the crossing corners' configuration and limits, and the table writer, outside CI |
 | tools/ | the netlister, the rule script, the finger merge, the EXTBlock fix, the layout PNG writer, the sweep records and the datasheet's plots |
 | benches/ | ngspice decks of the sign-off benches and their shared fixture |
-| cavmix/ | the device fits, the time-varying power series, the sizing maps and the tone extractor |
+| cavmix/ | the device fits and sweep tables, the time-varying power series and the mixer's periodic network, the model, maps and noise benches, the sizing maps, the headroom bench and the tone extractor |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests, and the planted faults in tests/faults/ |
 | runs/ | recorded runs |

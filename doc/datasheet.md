@@ -74,7 +74,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passive
 comes from the transistors with the extracted core: the transconductor, quad and load from
 Magic's extraction (capacitance only, parallel fingers merged by tools/merge_fingers.py) and the
 other three blocks from their schematics. The sign-off tool labels such rows "on the schematic",
-because three leaves are schematics. No figure here comes from the model. "signoff run" is
+because three leaves are schematics. The model's figures are in their own section below. "signoff run" is
 `signoff run signoff/cavmix.toml`, read from its spec/values.csv. Limits are the
 specification's, except the LO drive, which is a row of the project.
 
@@ -90,6 +90,7 @@ specification's, except the LO drive, which is a row of the project.
 | IIP2, worst of 4 seeds (dBm) | +29.5 | | | | at least +40, stretch, **not met** | extracted core | make iip2, 2026-12-25 |
 | Input P1dB (dBm) | -7.8 | | | | none | extracted core | make compression, 2026-12-25 |
 | IIP3 read over 180 to 230 ns (dBm) | +4.46 | +2.71 | +3.85 | +4.23 | none | extracted core | make drift, 2026-12-25 |
+| DSB noise figure at 40 MHz, estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | at most 12, stretch, **not met** at typical and slow_hot | .noise at frozen LO phases, extracted core | noise bench, runs/noise.md, 2026-12-25 |
 
 The two-tone run drives 2.440 and 2.460 GHz at -25 dBm available each and reads the IM3
 products at 20 and 80 MHz over a 50 ns record after 30 ns of settling. Gain is taken from the
@@ -97,6 +98,37 @@ differential port voltage to the IF load, and IIP3 and IIP2 are referred to the 
 source power. The IIP2 run settles for 100 ns before its record. The last row reads the same
 two-tone records later, because the coupling network of the IF followers is still settling in
 the specification's window (see Compression below).
+
+## The model
+
+The model predicts the two-tone IIP3 from the mixer's own node equations. It solves both
+common-source nodes, both outputs, the follower gates and the IF outputs over one LO period, with
+every device's current taken in V_GS, V_DS and V_SB, and expands the periodic steady state to third
+order in the RF gate voltage (cavmix.series, PeriodicNetwork). The IM3 of the transconductor, the
+switching pair with its common-source capacitance C_cs, the output network and the followers
+therefore add with their phases, and the LO waveform of each quad gate is taken to its eighth
+harmonic, because the LO buffer's third harmonic and its common mode at twice the LO set the lower
+IM3 product. Every parameter comes from block runs at the corner: device sweeps at the drawn sizes,
+a short LO run of the whole mixer, operating-point capacitances and the kit's resistors and
+capacitors. The model bench runs in the sign-off at every corner beside the two-tone run of the
+same netlist.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Model IIP3 (dBm) | +5.29 | +3.52 | +4.26 | +5.42 | | model | make model, 2026-12-25 |
+| Transistor IIP3 (dBm) | +5.62 | +3.78 | +4.46 | +5.24 | at least +2 | extracted core | make model, 2026-12-25 |
+| Model IIP3 error (dB) | 0.33 | 0.26 | 0.20 | 0.19 | at most 2 | model against extracted core | make model, 2026-12-25 |
+| Model gain (dB) | 8.71 | 9.75 | 6.26 | 10.61 | | model | make model, 2026-12-25 |
+| C_cs (fF) | 230 | 234 | 233 | 229 | | block runs of the extracted core | make model, 2026-12-25 |
+| IIP3 of the transconductor alone (dBm) | +8.97 | +7.80 | +8.94 | +8.63 | | model | make model, 2026-12-25 |
+| IIP3 of the quad alone (dBm) | +7.15 | +5.21 | +8.02 | +5.95 | | model | make model, 2026-12-25 |
+| IIP3 of the load alone (dBm) | +8.21 | +6.56 | +7.12 | +7.60 | | model | make model, 2026-12-25 |
+| IIP3 of the followers alone (dBm) | +18.86 | +16.94 | +20.97 | +17.08 | | model | make model, 2026-12-25 |
+
+A block alone means the model with every other block made linear. The quad and the load, that is
+the switches with their moving drains, limit the IIP3, and the transconductor comes close behind.
+The followers add little. The sizing analysis, which holds the drains still and drives the quad
+with a pure cosine, reads about 5 dB high (doc/failures.md).
 
 ## Gain and IIP3 against LO power
 
@@ -134,6 +166,28 @@ same network causes the slow IIP3 drift in the last row of the results table.
 the four corners, with the LO held at its balanced crossover. S11 is -22.6 dB at worst, at 2.5 GHz
 and fast_cold. The port is slightly capacitive, so S11 worsens slowly with frequency.
 
+## Noise
+
+![Output noise budget at 40 MHz from the model at the four corners](plots/noise.png)
+
+ngspice has no periodic noise analysis, so both figures here are estimates. The noise bench
+(cavmix/noise.py, runs/noise.md) runs .noise at 16 frozen phases of the LO, with the quad gates
+held through the LO buffer's own 270 ohm, and divides the phase-averaged output noise by the
+source noise converted from the signal and image bands. The model (runs/model.md) folds each
+device's white noise, modulated over the LO period by its own conductance, from the first eight LO
+harmonics. They agree within 0.2 dB.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| DSB NF at 40 MHz, .noise estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | extracted core | noise bench, 2026-12-25 |
+| DSB NF at 40 MHz, model estimate (dB) | 12.72 | 11.67 | 14.58 | 11.30 | model | make model, 2026-12-25 |
+| Output noise at 40 MHz, model (nV/rtHz) | 10.65 | 10.64 | 9.94 | 11.26 | model | make model, 2026-12-25 |
+
+The PMOS bleeders give about 40 % of the output noise and the transconductor pair about 27 %.
+The bleeders' gm is what lets the loads drop only 0.3 V while the pair runs 2 mA, and a quieter
+bleeder would cost output headroom and with it IIP3. The stretch limit of 12 dB is missed at
+typical and slow_hot. The .noise estimate also holds flicker noise, 11 % of the output at 40 MHz.
+
 ## Layout and area
 
 The three drawn blocks pass DRC and LVS (`signoff run signoff/cavmix_BLOCK.toml --only
@@ -167,6 +221,7 @@ the output MIM capacitors beside them.
 
 | Row | Where | Figure | Limit | Reason |
 |---|---|---|---|---|
+| Noise figure, stretch | typical and slow_hot | 12.83 and 14.56 dB, estimates | at most 12 dB | The PMOS bleeders give 44 to 48 % of the output noise (runs/noise.md). Quieter bleeders cost the output headroom that the IIP3 needs. A stretch row gates nothing. |
 | IIP2, stretch | typical, 4 seeds | +29.5 dBm | at least +40 dBm | The four seeds differ by under 2 dB, so the IM2 is systematic in the circuit, not mismatch. Its source has not been found. A stretch row gates nothing. |
 | Bias legs saturated | fast_hot (ff, 1.32 V, 85 C, wcs) | -47 mV | at least 0 | The bleeder replica (MPR) is 47 mV and the NMOS mirror's cascode (MC0) 36 mV into triode. Not mended. |
 | Bias legs saturated | fast_hot_low (ff, 1.08 V, 85 C, bcs) | -24 mV | at least 0 | MC0 is 24 mV and MPR 3 mV into triode. Not mended. |

@@ -180,7 +180,7 @@ coupling caps at once but returns through the 50 kohm bias resistors with a time
 150 ns, so during the convert deck's 15 to 40 ns record the followers sit 150 mV lower and their
 clipped swing shrinks with them. A 400 ns run at +6 dBm recovers to within 0.3 dB of the peak
 output, so the settled output limits rather than folds. The cure would be a faster or DC-coupled
-follower bias; the datasheet, not written yet, is to state the behaviour.
+follower bias; the datasheet states the behaviour with the compression curve.
 
 
 ## IIP2 fell from +39.9 to +29.5 dBm
@@ -191,3 +191,43 @@ and the drawn core it reads +29.5 to +31.1 dBm over the four seeds (make iip2, 2
 seeds. The seeds differ by under 2 dB, so the IM2 is not mismatch but systematic in the circuit;
 its source has not been found. IIP2 is a stretch row and gates nothing; the row is printed as
 missed.
+
+## The sizing series missed the transistor IIP3 by 5 dB
+
+The sizing analysis predicted +10.7 dBm at typical where the extracted core gives +5.62 dBm. We
+took the two-tone deck at typical apart on scratch copies (not kept). With the quad's drains held
+at their DC level by ideal sources, the current into them read +5.4 dBm on the lower product and
++10.0 dBm on the upper. With the LO buffer replaced by ideal sources of the same fundamental
+(281 mV a side) both products fell below -68 dBc, +9.3 dBm, close to the series. Putting back the
+buffer's own harmonics as ideal sources (30 mV of common mode at twice the LO, and a third harmonic
+of 17 mV, -24 dBc) restored -61.4 dBc on the lower product. So the LO waveform sets the lower
+product, and the moving drains set the upper one: the whole circuit read -63.3 and -61.3 dBc at
+the quad outputs, and the follower added 1.4 dB to the lower product. The series held its drains
+and drove a pure cosine, so it saw neither.
+
+The model now solves the mixer's node equations over the LO period: both common-source nodes,
+both outputs with RL, the bleeders and the output capacitors, the follower gates and the IF
+outputs with the bench's load, with the LO waveform of each gate taken from the LO run to its
+eighth harmonic. It gives +5.29 dBm at typical against the transistors' +5.62 dBm (runs/model.md).
+
+## A single expression with the drain missed the third derivative
+
+The device fit that the sizing uses (one expression in V_GS, weak to strong inversion) was
+extended with the drain and the body: a forward and a reverse term for the triode region, a
+threshold that moves with V_DS and V_SB, and channel-length modulation, eight parameters in all.
+Fitted to the switch's sweep at typical over V_SB from 0 to 0.6 V it held the current to a few
+percent, but its third derivative in V_GS was off by up to a factor of two in triode and near
+V_DSAT, which is where the pair and the on switch spend part of the LO period (scratch fit, not
+kept). The model therefore reads each device from its own sweep at the corner, on a grid in V_GS,
+V_DS and V_SB, through weighted local polynomials (cavmix.devices.TerminalTable). The sizing keeps
+its single expression, whose drain is held.
+
+## Noise figure over the stretch limit at typical and slow_hot
+
+The .noise estimate gives a DSB noise figure of 12.8 dB at typical and 14.6 dB at slow_hot
+against the stretch row's 12 dB (runs/noise.md), and the model's own budget agrees within a few
+tenths of a dB (runs/model.md). The PMOS bleeders give 40 to 47 % of the output noise and the
+transconductor pair about 30 %, as DR-9 of the design review expected. Lower bleeder noise needs
+a lower bleeder gm, that is a longer or less driven bleeder, which costs the output headroom that
+the IIP3 depends on. The stretch row gates nothing, and it is printed as missed.
+
