@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 
 .PHONY: all setup netlist layout rules sizing test signoff check iip2 lo_sweep clean \
-	crossings compression drift slow_start s11 area datasheet maps model
+	crossings compression drift slow_start s11 area datasheet maps model fault_model
 
 all: netlist layout
 
@@ -178,3 +178,17 @@ model: netlist layout
 	  $(PYTHON) tools/records.py model --status $$status build/model.txt; } > build/model.md \
 		&& mv build/model.md runs/model.md || status=1; \
 	cat runs/model.md; exit $$status
+
+# the model bench on a copy of the project with the planted quad fault, to show how far the model
+# moves; the notes above the last run in runs/fault_model.md are kept
+FAULT := quad_long_gates
+fault_model:
+	rm -rf build/fault_copy && mkdir -p build/fault_copy
+	git ls-files | tar -cf - -T - | tar -xf - -C build/fault_copy
+	cd build/fault_copy && patch -p1 -s < tests/faults/$(FAULT).patch && $(MAKE) -s netlist layout > /dev/null
+	cd build/fault_copy && signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 \
+		--out build/signoff/model > ../model_$(FAULT).txt 2>&1; status=$$?; cd ../..; \
+	{ sed '/^## Last run/,$$d' runs/fault_model.md 2>/dev/null; \
+	  $(PYTHON) tools/records.py model --target fault_model --status $$status build/model_$(FAULT).txt; } > build/fault_model.md \
+		&& mv build/fault_model.md runs/fault_model.md || status=1; \
+	cat runs/fault_model.md; exit $$status

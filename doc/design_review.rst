@@ -60,11 +60,13 @@ configuration, which prints every figure at each corner.
      - The series solves the common-source node with C_cs over one LO period, takes the kernels
        to third order, and takes the Fourier terms last.
      - Tests in ``test_series.py``: the zero-frequency and zero-capacitance limits equal the
-       low-frequency series. Recorded run ``make lo_sweep`` (runs/lo_sweep.txt): at 0.28, 0.37,
-       0.44 and 0.48 V of LO at the quad the transistors give +2.4, +1.2, +1.2 and +1.1 dBm,
-       where the sizing run predicts 6.4 to 11.2 dBm, rising to its optimum at 0.61 V. The
-       analysis holds the quad's drains, and the output network that it leaves out sets the
-       transistor IIP3 (runs/iip3_attempts.md), so the optimum is not confirmed.
+       low-frequency series, for the pair and for the whole network. ``make maps``
+       (runs/model_maps.md) maps the model's IIP3 against the LO at every corner: the optimum
+       lies at 509 to 669 mV, and the delivered LO is within 0.25 dB of it, just below it at
+       three corners and 36 mV above it at slow_cold. ``make lo_sweep`` (runs/lo_sweep.md) puts
+       the transistors beside it, with the IIP3 at typical within 0.1 dB of its +5.62 dBm peak
+       from 563 to 614 mV. With a tenth of C_cs the model at typical peaks near 1.2 times the
+       delivered LO instead of 1.1 times, and 0.7 dB higher.
    * - DR-6
      - high
      - The DC-coupled IF stack needed 1.12 V at slow_cold from 1.08 V.

@@ -202,3 +202,56 @@ def test_s11_record_refuses_a_curve_with_another_header(tmp_path):
     path.write_text(" frequency     s11_best_db \n 2.3e9 -25\n")
     with pytest.raises(records.RecordError, match="unexpected header"):
         records.read_curve(path)
+
+
+# the model's records
+
+def test_model_case_parses():
+    run, budget, noise_figure = datasheet.read_model(CASES / "model.md")
+    assert (run.date, run.source) == ("2026-12-21", "extracted core")
+    assert budget["slow_hot"][datasheet.MODEL_NOISE_GROUPS.index("bleeders")] == 38.1
+    assert noise_figure == {"typical": 12.72, "slow_hot": 14.58}
+
+
+def test_maps_case_parses():
+    run, lo_map, optima, bias = datasheet.read_maps(CASES / "model_maps.md")
+    assert lo_map["typical"][2] == (600.0, 5.30)
+    assert optima["typical"] == (562.2, 5.29, 619.6, 5.37)
+    assert bias["typical"][1] == (90.0, 1.854, 5.39, None)
+    assert bias["typical"][2][3] == 5.62
+
+
+@pytest.mark.parametrize("old, new", [
+    ("### The LO optimum that C_cs sets", "### Another heading"),
+    ("| typical | 600.0 | 5.30 |", "| typical | 600.0 | x |"),
+    ("| typical | 90 | 1.854 | 5.39 | - |\n", ""),
+    ("make maps, 2026-12-22, exit 0.", "make maps on some day."),
+])
+def test_garbled_maps_record_fails(tmp_path, old, new):
+    text = (CASES / "model_maps.md").read_text()
+    assert old in text
+    path = tmp_path / "model_maps.md"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(datasheet.RecordError):
+        datasheet.read_maps(path)
+
+
+def test_model_record_from_signoff_output(tmp_path):
+    log = tmp_path / "model.txt"
+    log.write_text(
+        "model typical: iip3_dbm=5.2886, transistor_iip3_dbm=5.6173, iip3_error_db=0.32869, gain_db=8.7111, "
+        "noise_nv=10.648, noise_bleeders_pct=40.075, iip3_quad_alone_dbm=7.152\n"
+        "Not a sign-off. Schematic of cavmix_lobuf, cavmix_ifbuf, cavmix_bias; runs in x\n")
+    lines = records.model(records.argparse.Namespace(status=0, corners="typical,slow_hot", log=str(log), target="model"))
+    text = "\n".join(lines)
+    assert "| typical | 5.29 | 5.62 | 0.33 | 8.71 | - |" in text
+    assert "| slow_hot | - | - |" in text
+    assert "No model figures for slow_hot." in text
+    assert "40.1" in text and "7.15" in text
+
+
+def test_model_record_rejects_garbled_figures(tmp_path):
+    log = tmp_path / "model.txt"
+    log.write_text("model typical: iip3_dbm=five\n")
+    with pytest.raises(records.RecordError):
+        records.model(records.argparse.Namespace(status=0, corners="typical", log=str(log), target="model"))

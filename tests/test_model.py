@@ -93,3 +93,34 @@ def test_noise_of_a_pumped_resistor_folds():
     assert folded[0][orders == 0][0] == pytest.approx(1e6, rel=1e-3)
     orders, folded = network.noise_folding(40e6, [network.element_injection(0, 1.0)], (0, 1), harmonics=2)
     assert folded[0][orders == 1][0] > 1e-2 * folded[0][orders == 0][0]
+
+
+def test_maps_record(tmp_path, capsys):
+    from cavmix import maps
+    import argparse
+    import json
+
+    model_runs = tmp_path / "maps" / "spec" / "maps"
+    twotone_runs = tmp_path / "twotone" / "spec" / "twotone"
+    values = {"lo_mv": [500.0, 600.0, 700.0], "iip3_dbm": [5.0, 5.3, 5.1], "gain_db": [8.2, 8.6, 8.8],
+              "delivered_mv": 562.2, "optimum_mv": 619.6, "optimum_inside": True, "iip3_at_optimum_dbm": 5.37,
+              "iip3_dbm_at_delivered": 5.29, "pair_ma": 2.055, "c_cs_ff": 230.4}
+    for reference in ("80u", "100u"):
+        folder = model_runs / f"slow_cold_iref_{reference}"
+        folder.mkdir(parents=True)
+        (folder / "maps.json").write_text(json.dumps(values))
+    (twotone_runs / "slow_cold_iref_100u").mkdir(parents=True)
+    (twotone_runs / "slow_cold_iref_100u" / "post.log").write_text("gain_db = 9.1\niip3_dbm = 3.778\n")
+    log = tmp_path / "maps.txt"
+    log.write_text("Not a sign-off. Schematic of cavmix_lobuf; runs in x\n")
+    arguments = argparse.Namespace(status=0, log=str(log), model=str(tmp_path / "maps"),
+                                   twotone=str(tmp_path / "twotone"))
+    assert maps.record(arguments) == 0
+    text = capsys.readouterr().out
+    assert "| slow_cold | 80 | 2.055 | 5.29 | - |" in text
+    assert "| slow_cold | 100 | 2.055 | 5.29 | 3.78 |" in text
+    assert "| slow_cold | 600.0 | 5.30 | 8.60 |" in text
+
+    (model_runs / "slow_cold_iref_80u" / "maps.json").unlink()
+    assert maps.record(arguments) == 1
+    assert "slow_cold_iref_80u: no maps.json" in capsys.readouterr().out

@@ -163,7 +163,7 @@ def model(arguments):
     corners = arguments.corners.split(",")
     missing = [corner for corner in corners if corner not in figures]
     lines = [
-        f"make model, {today()}, exit {arguments.status}. The model bench at each locked corner: the "
+        f"make {arguments.target}, {today()}, exit {arguments.status}. The model bench at each locked corner: the "
         "model's IIP3 and gain against the two-tone run of the same netlist, and the model's noise "
         "estimate at 40 MHz.",
         "",
@@ -221,6 +221,7 @@ def main(argv=None):
     figures = commands.add_parser("model")
     figures.add_argument("--status", type=int, required=True)
     figures.add_argument("--corners", default=",".join(LOCKED))
+    figures.add_argument("--target", default="model", help="the make target that ran it")
     figures.add_argument("log")
 
     boxes = commands.add_parser("area")

@@ -140,6 +140,22 @@ with a pure cosine, reads about 5 dB high (doc/failures.md).
 every corner, with its peak between -2 and +2 dBm. The gain is what sets the lower end: at
 slow_hot it is 6.07 dB at -2 dBm and 5.39 dB at -4 dBm.
 
+## IIP3 maps
+
+![Model IIP3 against the LO at the quad gates and against the pair current, with transistor points](plots/maps.png)
+
+The left map sweeps the LO swing at the quad gates in the model from half to one and a half times
+the delivered one (lines), with the transistor points of make lo_sweep beside it. The open circle
+is the design's own LO and the star the model's optimum, which the common-source capacitance
+(about 230 fF) sets. The delivered LO gives an IIP3 within 0.25 dB of that optimum at every
+corner, just below it at three corners and 36 mV above it at slow_cold. Past the optimum the IIP3
+falls, by 3.6 dB at slow_cold for one and a half times the LO. The right map steps the reference
+current from 80 to 120 uA, which moves the pair current with every other bias current, and puts
+the two-tone runs at 80, 100 and 120 uA beside the model. The model follows them within 0.8 dB.
+Both maps come from make maps (runs/model_maps.md, 2026-12-25), with the model's parameters taken
+from block runs of the extracted core at each point. The target exits 1 because its 80 and 120 uA
+points leave the rows' range, as the record explains.
+
 ## Compression
 
 ![Conversion gain and IF output against RF input power at typical](plots/compression.png)
