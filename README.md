@@ -63,7 +63,9 @@ same run judges the project's own rows: the headroom stack at every corner and w
 mismatch seeds at typical, the margin of every bias leg, the highest LO voltage, the LO drive,
 the power-up of every bias net and the simulator's two-tone floor. Each block's configuration
 (signoff/cavmix_gm.toml, cavmix_quad.toml, cavmix_load.toml) passes DRC and LVS and converts at
-every corner with that block extracted; the quad's carries a planted layout fault.
+every corner with that block extracted; the quad's carries a planted layout fault. The sign-off
+configuration carries two planted circuit faults, the LO buffer's outputs in phase and the
+quad's gates drawn twice as long, and each must fail its conversion row.
 
 Recorded runs outside CI, each in runs/ with its date:
 
@@ -83,6 +85,8 @@ Recorded runs outside CI, each in runs/ with its date:
 | `make model` (runs/model.md) | the model bench at the four corners: model and transistor IIP3, the IIP3 of each block alone, and the model's noise budget |
 | `make maps` (runs/model_maps.md) | the model's IIP3 against the LO amplitude, with the optimum that C_cs sets, and against the pair bias, with the two-tone run at three reference currents |
 | runs/noise.md | the noise bench's method and its budget by contributor at the four corners |
+| runs/faults.md | the planted quad fault (gates drawn at 0.26 um): the gain it costs at each corner and the C_cs it adds |
+| `make fault_model` (runs/fault_model.md) | the model bench on a copy with that fault, to show how far the model's figures move |
 
 ## Setting up and running
 
