@@ -201,6 +201,15 @@ def _spiceinit():
     return source.read_text() + "\nset num_threads=1\n"
 
 
+def bench_paths():
+    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR of a command bench run by signoff."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this as a signoff command bench") from None
+
+
 def run_ngspice(deck, outputs, folder=None):
     """Run one deck in a fresh folder and return the text of each named output file."""
     with tempfile.TemporaryDirectory(prefix="cavmix_devices_", dir=folder) as work:

@@ -11,7 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cavmix.devices import SimulationError, _spiceinit
+from cavmix.cells import parse_cells
+from cavmix.devices import SimulationError, _spiceinit, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD_FROM, RECORD_TO = "15n", "40n"
@@ -66,23 +67,12 @@ PEAK_NODES = ["lo_p", "lo_n", "xdut.xlobuf.gin_p", "xdut.xlobuf.gin_n", "xdut.xl
 
 def mos_devices(netlist):
     """Every sg13_lv MOS of each subcircuit, with its terminals."""
-    cells, cell = {}, None
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            cell = words[1]
-            cells[cell] = []
-        elif head == ".ends":
-            cell = None
-        elif cell and head.startswith("x"):
-            model = next((word for word in words[1:] if word.startswith("sg13_lv_")), None)
-            if model and len(words) > 5 and words[5] == model:
-                kind = model.removeprefix("sg13_lv_")
-                cells[cell].append((words[0].lower(), words[1], words[2], words[3], kind))
-    return cells
+    devices = {}
+    for cell, contents in parse_cells(netlist).items():
+        devices[cell] = [(instance.name.lower(), *instance.nodes[:3], instance.model.removeprefix("sg13_lv_"))
+                         for instance in contents["instances"]
+                         if instance.model.startswith("sg13_lv_") and len(instance.nodes) == 4]
+    return devices
 
 
 def find_groups(netlist):
@@ -188,11 +178,9 @@ def deck(header, cells, groups):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"headroom: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        header, cells, work = bench_paths()
+    except SimulationError as error:
+        print(f"headroom: {error}", file=sys.stderr)
         return 1
     try:
         groups = find_groups(cells.read_text())

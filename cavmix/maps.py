@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from cavmix import model, series
-from cavmix.devices import SimulationError, _spiceinit
+from cavmix.devices import SimulationError, _spiceinit, bench_paths
 
 # the LO waveform at the quad gates, its swing scaled about its mean
 LO_SCALES = tuple(round(0.5 + 0.1 * step, 2) for step in range(11))
@@ -135,11 +135,9 @@ def main():
         parser.add_argument("twotone")
         return record(parser.parse_args(sys.argv[2:]))
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"maps: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        header, cells, work = bench_paths()
+    except SimulationError as error:
+        print(f"maps: {error}", file=sys.stderr)
         return 1
     try:
         (work / ".spiceinit").write_text(_spiceinit())

@@ -26,7 +26,8 @@ from pathlib import Path
 import numpy as np
 
 from cavmix import devices, series, tones
-from cavmix.devices import SimulationError, _spiceinit
+from cavmix.cells import Instance, parse_cells
+from cavmix.devices import SimulationError, _spiceinit, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
@@ -63,37 +64,6 @@ POINTS = 64
 
 
 # netlist
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    model: str
-    parameters: str
-
-
-def parse_cells(text):
-    """Every instance of each subcircuit: name, nodes, model and the parameter text."""
-    cells, cell = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            cell = words[1]
-            cells[cell] = {"ports": words[2:], "instances": []}
-        elif head == ".ends":
-            cell = None
-        elif cell is not None:
-            if head.startswith("x"):
-                position = next((k for k, word in enumerate(words) if "=" in word), len(words))
-                cells[cell]["instances"].append(
-                    Instance(words[0], words[1:position - 1], words[position - 1], " ".join(words[position:])))
-            elif head.startswith("c") and len(words) >= 4:
-                cells[cell]["instances"].append(Instance(words[0], words[1:3], "capacitor", words[3]))
-    return cells
-
 
 def flatten(cells):
     """Instances of the top level and its cells with global net names: a cell's ports take the
@@ -540,11 +510,9 @@ def noise_budget(parameters, network, frequency=NOISE_FREQUENCY, harmonics=8):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        header, cells, work = bench_paths()
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
     try:
         (work / ".spiceinit").write_text(_spiceinit())

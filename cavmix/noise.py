@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cavmix.devices import SimulationError, _spiceinit
+from cavmix.devices import SimulationError, _spiceinit, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -448,12 +448,13 @@ def run(work, deck_name, text, outputs):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, cells, work = bench_paths()
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"noise: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        return 1
+    except SimulationError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 1
     try:
         netlist = cells.read_text()

@@ -551,7 +551,8 @@ class PeriodicNetwork:
 
     # kernels of the node voltages
 
-    def _solve(self, frequency, right):
+    def _inverse(self, frequency):
+        """The inverse of C (j 2 pi f + d/dt) + f1x(t) on the LO grid."""
         key = round(frequency, 3)
         if key not in self._inverses:
             operator = np.kron(2j * np.pi * frequency * np.eye(self.points) + self.derivative,
@@ -560,7 +561,10 @@ class PeriodicNetwork:
                 block = slice(point * self.size, (point + 1) * self.size)
                 operator[block, block] += self.jacobian[point]
             self._inverses[key] = np.linalg.inv(operator)
-        return (self._inverses[key] @ right.ravel()).reshape(self.points, self.size)
+        return self._inverses[key]
+
+    def _solve(self, frequency, right):
+        return (self._inverse(frequency) @ right.ravel()).reshape(self.points, self.size)
 
     def _local_kernel(self, index, kernel, rf):
         """Terminal voltages of one element for a node kernel (phases x nodes) and RF weight."""
@@ -629,16 +633,8 @@ class PeriodicNetwork:
         folded = np.zeros((len(injections), orders.size))
         right = np.stack([np.asarray(injection, complex) for injection in injections])
         for column, order in enumerate(orders):
-            source = frequency - order * self.lo_frequency
-            key = ("noise", round(source, 3))
-            if key not in self._inverses:
-                operator = np.kron(2j * np.pi * source * np.eye(self.points) + self.derivative,
-                                   self.capacitance).astype(complex)
-                for point in range(self.points):
-                    block = slice(point * self.size, (point + 1) * self.size)
-                    operator[block, block] += self.jacobian[point]
-                self._inverses[key] = np.linalg.inv(operator)
-            kernels = (self._inverses[key] @ right.reshape(len(injections), -1).T).T
+            inverse = self._inverse(frequency - order * self.lo_frequency)
+            kernels = (inverse @ right.reshape(len(injections), -1).T).T
             kernels = kernels.reshape(len(injections), self.points, self.size)
             waveform = kernels[:, :, output[0]] - kernels[:, :, output[1]]
             coefficient = np.mean(waveform * np.exp(-1j * order * self.phase)[None, :], axis=1)
