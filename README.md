@@ -14,6 +14,12 @@ and the load with its bleeders (cavmix_load), is drawn in Magic Tcl scripts and 
 its extraction; the LO buffer, IF buffer and bias stay transistor schematics. Layout pictures:
 doc/cavmix_gm.png, doc/cavmix_quad.png, doc/cavmix_load.png.
 
+The model (cavmix/model.py) predicts the IIP3 and the noise from the mixer's node equations,
+expanded to third order around their periodic steady state under the LO (cavmix/series.py), with
+every device and capacitance taken from block runs at the corner. The sign-off runs it at every
+corner beside the two-tone bench. doc/datasheet.md describes the IP, its results by corner and
+the model, and `make datasheet` draws its plots.
+
 ```
                 vdd ──────────────┬──────────────────────────────┐
                         RL ‖ PMOS bleeder (cavmix_load)          │
