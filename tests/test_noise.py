@@ -1,5 +1,6 @@
 """The noise bench: rppd's noise in .noise, and the bench's reading and averaging."""
 
+import importlib.util
 import math
 import os
 from pathlib import Path
@@ -12,7 +13,16 @@ from cavmix.devices import run_ngspice
 from cavmix.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("noise_cases", Path(__file__).resolve().parent / "cases" / "noise_cases.py")
+noise_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise_cases)
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    return noise_cases.write(tmp_path_factory.mktemp("noise_cases"))
+
 LEAVES = ["cavmix_gm", "cavmix_quad", "cavmix_load", "cavmix_lobuf", "cavmix_ifbuf", "cavmix_bias"]
 INSTANCES = {"xgm": "cavmix_gm", "xquad": "cavmix_quad", "xload": "cavmix_load",
              "xifbuf": "cavmix_ifbuf", "xbias": "cavmix_bias"}
@@ -56,23 +66,23 @@ write noise.raw all
 
 # raw files
 
-def test_noise_raw_is_read():
-    plot = noise.load_raw(CASES / "noise_phase.raw")
+def test_noise_raw_is_read(cases):
+    plot = noise.load_raw(cases / "noise_phase.raw")
     assert plot.name == "Noise Spectral Density Curves"
     np.testing.assert_allclose(plot.vectors["frequency"], [20e6, 40e6])
     np.testing.assert_allclose(plot.vectors["onoise_spectrum"], np.sqrt([20e-18, 80e-18]))
     assert plot.vectors["onoise_n.xlo_net_n.nr1_body 1/f noise"][0] == pytest.approx(1e-10)
 
 
-def test_ac_raw_is_complex():
-    plot = noise.load_raw(CASES / "ac_phase.raw")
+def test_ac_raw_is_complex(cases):
+    plot = noise.load_raw(cases / "ac_phase.raw")
     output = plot.vectors["v(if_p)"] - plot.vectors["v(if_n)"]
     np.testing.assert_allclose(output, [2 - 1j, 2 - 1j])
 
 
-def test_truncated_raw_fails():
+def test_truncated_raw_fails(cases):
     with pytest.raises(NoiseError, match="values"):
-        noise.load_raw(CASES / "noise_phase_truncated.raw")
+        noise.load_raw(cases / "noise_phase_truncated.raw")
 
 
 def test_missing_raw_fails(tmp_path):
@@ -80,8 +90,8 @@ def test_missing_raw_fails(tmp_path):
         noise.load_raw(tmp_path / "noise_00.raw")
 
 
-def test_garbled_value_fails():
-    text = (CASES / "noise_phase.raw").read_text().replace("3.000000000000000e-09", "3.0e-09x", 1)
+def test_garbled_value_fails(cases):
+    text = (cases / "noise_phase.raw").read_text().replace("3.000000000000000e-09", "3.0e-09x", 1)
     with pytest.raises(NoiseError):
         noise.read_raw(text)
 
@@ -93,9 +103,9 @@ def test_raw_without_header_fails():
 
 # contributors
 
-def test_contributors_add_up():
+def test_contributors_add_up(cases):
     vectors = noise.noise_vectors(QUAD, {"xquad": "cavmix_quad"})
-    parts = noise.contributions(noise.load_raw(CASES / "noise_phase.raw"), vectors)
+    parts = noise.contributions(noise.load_raw(cases / "noise_phase.raw"), vectors)
     np.testing.assert_allclose(parts["quad"], [9e-18, 36e-18])
     np.testing.assert_allclose(parts["source"], [8e-18, 32e-18])
     np.testing.assert_allclose(parts["lo_net"], [2e-18, 8e-18])
@@ -103,18 +113,18 @@ def test_contributors_add_up():
     assert not parts["gm"].any()
 
 
-def test_a_device_without_its_vector_fails():
+def test_a_device_without_its_vector_fails(cases):
     netlist = QUAD.replace("Cw0", "X1 cs_p lo_qp out_p vss sg13_lv_nmos w=2u l=0.13u\nCw0")
     vectors = noise.noise_vectors(netlist, {"xquad": "cavmix_quad"})
     with pytest.raises(NoiseError, match="x1"):
-        noise.contributions(noise.load_raw(CASES / "noise_phase.raw"), vectors)
+        noise.contributions(noise.load_raw(cases / "noise_phase.raw"), vectors)
 
 
-def test_unassigned_noise_fails():
+def test_unassigned_noise_fails(cases):
     vectors = noise.noise_vectors(QUAD, {"xquad": "cavmix_quad"})
     del vectors["onoise_rif"]
     with pytest.raises(NoiseError, match="not assigned"):
-        noise.contributions(noise.load_raw(CASES / "noise_phase.raw"), vectors)
+        noise.contributions(noise.load_raw(cases / "noise_phase.raw"), vectors)
 
 
 def test_every_schematic_device_has_a_contributor():
@@ -199,10 +209,10 @@ def test_source_noise_below_its_converted_part_fails():
         noise.estimate([40e6], gains, np.full((16, 1), 0.5), parts)
 
 
-def test_a_missing_phase_fails(tmp_path):
+def test_a_missing_phase_fails(tmp_path, cases):
     for name in ("noise_00.raw", "ac_00.raw"):
         source = "noise_phase.raw" if name.startswith("noise") else "ac_phase.raw"
-        (tmp_path / name).write_text((CASES / source).read_text())
+        (tmp_path / name).write_text((cases / source).read_text())
     vectors = noise.noise_vectors(QUAD, {"xquad": "cavmix_quad"})
     frequency, gains, ports, parts = noise.phase_results(tmp_path, vectors, count=1)
     np.testing.assert_allclose(gains[0], [2 - 1j, 2 - 1j])

@@ -1,9 +1,8 @@
-"""Writes the noise bench's synthetic ngspice raw files in this folder: python3 noise_cases.py"""
+"""The noise bench's synthetic ngspice raw files, written by the tests into a temporary folder."""
 
 import math
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
 COMMAND = "Command: written by tests/cases/noise_cases.py"
 
 
@@ -48,16 +47,14 @@ def ac_phase():
                lambda value: f"{complex(value).real:.15e},{complex(value).imag:.15e}")
 
 
-def main():
+def write(folder):
+    folder = Path(folder)
     noise = noise_phase()
-    (HERE / "noise_phase.raw").write_text(noise)
-    (HERE / "ac_phase.raw").write_text(ac_phase())
+    (folder / "noise_phase.raw").write_text(noise)
+    (folder / "ac_phase.raw").write_text(ac_phase())
 
     # cut inside the second point
     cut = noise.index("\n 1\t") + 1
     truncated = noise[:cut] + " 1\t4.000000000000000e+07\n\t3.5e-09\n"
-    (HERE / "noise_phase_truncated.raw").write_text(truncated)
-
-
-if __name__ == "__main__":
-    main()
+    (folder / "noise_phase_truncated.raw").write_text(truncated)
+    return folder
