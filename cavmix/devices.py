@@ -202,12 +202,18 @@ def _spiceinit():
 
 
 def bench_paths():
-    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR of a command bench run by signoff."""
+    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR of a command bench run by signoff, with the
+    kit's .spiceinit for one thread written into the run folder."""
     try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]))
+        paths = (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                 Path(os.environ["SIGNOFF_DIR"]))
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set; run this as a signoff command bench") from None
+    try:
+        (paths[2] / ".spiceinit").write_text(_spiceinit())
+    except OSError as error:
+        raise SimulationError(f"cannot write .spiceinit into {paths[2]}: {error}") from error
+    return paths
 
 
 def run_ngspice(deck, outputs, folder=None):

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cavmix.cells import parse_cells
-from cavmix.devices import SimulationError, _spiceinit, bench_paths
+from cavmix.devices import SimulationError, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD_FROM, RECORD_TO = "15n", "40n"
@@ -184,7 +184,6 @@ def main():
         return 1
     try:
         groups = find_groups(cells.read_text())
-        (work / ".spiceinit").write_text(_spiceinit())
         (work / "headroom.sp").write_text(deck(header, cells, groups))
         done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=work, capture_output=True,
                               text=True, timeout=1800)

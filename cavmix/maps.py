@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from cavmix import model, series
-from cavmix.devices import SimulationError, _spiceinit, bench_paths
+from cavmix.devices import SimulationError, bench_paths
 
 # the LO waveform at the quad gates, its swing scaled about its mean
 LO_SCALES = tuple(round(0.5 + 0.1 * step, 2) for step in range(11))
@@ -140,7 +140,6 @@ def main():
         print(f"maps: {error}", file=sys.stderr)
         return 1
     try:
-        (work / ".spiceinit").write_text(_spiceinit())
         parameters = model.collect_parameters(work, cells, header)
         iip3, _, network = iip3_at(parameters, 1.0)
         pair_ma = 1e3 * float(np.mean(network._local[0][0]))

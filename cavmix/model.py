@@ -27,7 +27,7 @@ import numpy as np
 
 from cavmix import devices, series, tones
 from cavmix.cells import Instance, parse_cells
-from cavmix.devices import SimulationError, _spiceinit, bench_paths
+from cavmix.devices import SimulationError, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
@@ -515,7 +515,6 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     try:
-        (work / ".spiceinit").write_text(_spiceinit())
         parameters = collect_parameters(work, cells, header)
         result, network = model_iip3(parameters)
         low, high = available_iip3(result)

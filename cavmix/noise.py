@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cavmix.devices import SimulationError, _spiceinit, bench_paths
+from cavmix.devices import SimulationError, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -464,7 +464,6 @@ def main():
                      if words and words[0] in ("xgm", "xquad", "xload", "xifbuf", "xbias")}
         vectors = noise_vectors(netlist, instances)
         fixture = frozen_fixture((ROOT / "benches" / "mixer.inc").read_text(), temperature)
-        (work / ".spiceinit").write_text(_spiceinit())
 
         run(work, "noise_lo.sp", transient_deck(header, cells), ["noise_lo.raw"])
         phases = lo_phases(load_raw(work / "noise_lo.raw"))
