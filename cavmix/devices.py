@@ -240,6 +240,26 @@ def run_ngspice(deck, outputs, folder=None):
         return texts
 
 
+def run_in_folder(work, name, text, outputs, timeout=1800):
+    """Run deck name.sp in a bench's run folder, keep its log as name.log, and fail on an ngspice
+    error or on an output file that is missing or empty."""
+    work = Path(work)
+    (work / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                              timeout=timeout, env=dict(os.environ, PDK="ihp-sg13g2"))
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{name}: {error}") from error
+    log = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"\berror\b|\bfatal\b|failed|singular", log, re.I):
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}), see {work / (name + '.log')}")
+    missing = [output for output in outputs if not (work / output).is_file() or (work / output).stat().st_size == 0]
+    if missing:
+        raise SimulationError(f"{name}: ngspice wrote no {', '.join(missing)}, see {work / (name + '.log')}")
+    return log
+
+
 def _header(section, temperature):
     return (f".lib cornerMOSlv.lib {section}\n"
             f".temp {temperature:g}\n"

@@ -18,16 +18,15 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import math
 import re
-import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cavmix import devices, series, tones
 from cavmix.cells import Instance, parse_cells
-from cavmix.devices import SimulationError, bench_paths
+from cavmix.devices import SimulationError, bench_paths, run_in_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
@@ -107,26 +106,6 @@ def unit_parameters(instance):
     return re.sub(r"\bm=\d+", "m=1", instance.parameters)
 
 
-# ngspice in the run folder
-
-def run_deck(work, name, text, outputs):
-    (work / f"{name}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
-                              timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"{name}: {error}") from error
-    log = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"\berror\b|\bfatal\b|failed", log, re.I):
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}), see {work / (name + '.log')}")
-    for output in outputs:
-        path = work / output
-        if not path.is_file() or path.stat().st_size == 0:
-            raise SimulationError(f"{name}: ngspice wrote no {output}")
-    return log
-
-
 def mixer_deck(title, parameters, cells, header, body):
     return "\n".join([title, ".param " + parameters, f".include {cells}", f".include {TOP}",
                       f".include {FIXTURE}",
@@ -159,7 +138,7 @@ def lo_run(work, cells, header):
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata lo_run.txt {saves}", ".endc"]
     parameters = (f"rf_amp={PROBE_EMF:g} rf_low={PROBE_FREQUENCY:g} rf_high_amp=0 rf_high=2.46g "
                   "lo_amp=0.4472 rf_ac=0 supply_start=1")
-    run_deck(work, "lo_run", mixer_deck("cavmix model LO run", parameters, cells, header, body), ["lo_run.txt"])
+    run_in_folder(work, "lo_run", mixer_deck("cavmix model LO run", parameters, cells, header, body), ["lo_run.txt"])
     record = tones.read_record(work / "lo_run.txt")
     frequencies = {f"h{order}": order * series.LO_FREQUENCY for order in range(1, HARMONICS + 1)}
     frequencies["probe"] = PROBE_FREQUENCY
@@ -194,7 +173,7 @@ def passive_values(work, header, passives):
     lines += [f"let y{index} = -i(v{index})" for index in range(len(keys))]
     lines += [f"print real(y{index}) imag(y{index}) > passive{index}.txt" for index in range(len(keys))]
     lines += [".endc", ".end", ""]
-    run_deck(work, "passives", "\n".join(lines), [f"passive{index}.txt" for index in range(len(keys))])
+    run_in_folder(work, "passives", "\n".join(lines), [f"passive{index}.txt" for index in range(len(keys))])
     values = {}
     omega = 2.0 * math.pi * 40e6
     for index, key in enumerate(keys):
@@ -226,7 +205,7 @@ def device_capacitance(work, header, points):
             lines.append(f"let c{index}_{name} = @n.x{index}.nsg13_lv_{kind}[{name}]")
         lines.append(f"print {' '.join(f'c{index}_{name}' for name in DEVICE_CAPS)} > caps{index}.txt")
     lines += [".endc", ".end", ""]
-    run_deck(work, "device_caps", "\n".join(lines), [f"caps{index}.txt" for index in range(len(points))])
+    run_in_folder(work, "device_caps", "\n".join(lines), [f"caps{index}.txt" for index in range(len(points))])
     values = {}
     for index, label in enumerate(points):
         text = (work / f"caps{index}.txt").read_text()
@@ -243,7 +222,7 @@ def two_tone(work, cells, header):
             "wrdata twotone.txt v(port_p) v(port_n) v(if_p) v(if_n)", ".endc"]
     parameters = ("rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.46g lo_amp=0.4472 rf_ac=0 "
                   "supply_start=1")
-    run_deck(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
+    run_in_folder(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
              ["twotone.txt"])
     return tones.measure("twotone", tones.read_record(work / "twotone.txt"))
 
@@ -256,9 +235,9 @@ class Parameters:
     lo: LoRun
     capacitance: np.ndarray
     resistors: list          # (node, held net or node, ohms)
-    breakdown: dict = field(default_factory=dict)
-    termination_ohms: float = float("nan")
-    temperature: float = 27.0
+    breakdown: dict
+    termination_ohms: float
+    temperature: float
 
 
 def collect_parameters(work, cells_path, header):

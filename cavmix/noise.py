@@ -16,15 +16,13 @@ a flicker corner below the IF. The DC blocks are raised to 10 nF in the frozen d
 
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cavmix.devices import SimulationError, bench_paths
+from cavmix.devices import SimulationError, bench_paths, run_in_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -428,24 +426,6 @@ def phase_results(work, vectors, count=PHASES):
     return frequency, gains, ports, noise
 
 
-def run(work, deck_name, text, outputs):
-    (work / deck_name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=work, env=env,
-                              capture_output=True, text=True, timeout=900)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise NoiseError(f"{deck_name}: {error}") from error
-    log = done.stdout + done.stderr
-    log_path = work / deck_name.replace(".sp", ".log")
-    log_path.write_text(log)
-    if done.returncode != 0 or re.search(r"\berror\b|failed|singular", log, re.I):
-        raise NoiseError(f"ngspice failed on {deck_name} (exit {done.returncode}), see {log_path}")
-    missing = [name for name in outputs if not (work / name).is_file()]
-    if missing:
-        raise NoiseError(f"{deck_name} wrote no {', '.join(missing)}, see {log_path}")
-
-
 def main():
     try:
         header, cells, work = bench_paths()
@@ -465,10 +445,10 @@ def main():
         vectors = noise_vectors(netlist, instances)
         fixture = frozen_fixture((ROOT / "benches" / "mixer.inc").read_text(), temperature)
 
-        run(work, "noise_lo.sp", transient_deck(header, cells), ["noise_lo.raw"])
+        run_in_folder(work, "noise_lo", transient_deck(header, cells), ["noise_lo.raw"])
         phases = lo_phases(load_raw(work / "noise_lo.raw"))
         outputs = [f"{kind}_{index:02d}.raw" for index in range(PHASES) for kind in ("noise", "ac")]
-        run(work, "noise_phases.sp", phase_deck(header, cells, top, fixture, phases), outputs)
+        run_in_folder(work, "noise_phases", phase_deck(header, cells, top, fixture, phases), outputs)
         printed = figures(estimate(*phase_results(work, vectors)))
     except (OSError, SimulationError) as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from cavmix import noise
-from cavmix.devices import run_ngspice
+from cavmix.devices import SimulationError, _spiceinit, run_in_folder, run_ngspice
 from cavmix.noise import NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -223,8 +223,9 @@ def test_a_missing_phase_fails(tmp_path, cases):
 
 def test_a_deck_that_writes_nothing_fails(tmp_path):
     deck = "no output\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(NoiseError, match="wrote no"):
-        noise.run(tmp_path, "empty.sp", deck, ["noise_00.raw"])
+    (tmp_path / ".spiceinit").write_text(_spiceinit())
+    with pytest.raises(SimulationError, match="wrote no noise_00.raw"):
+        run_in_folder(tmp_path, "empty", deck, ["noise_00.raw"])
 
 
 # the frozen decks' sources
