@@ -95,6 +95,11 @@ crossings: netlist layout
 		build/signoff/crossings build/signoff/crossings_twotone > runs/crossings.md || status=1; \
 	cat runs/crossings.md; exit $$status
 
+# $(call keep_record,NAME,COMMAND): rewrite runs/NAME.md as the notes above its '## Last run' line,
+# then what COMMAND prints; it fails, and leaves the record as it was, when COMMAND fails
+keep_record = { sed '/^\#\# Last run/,$$d' runs/$(1).md 2>/dev/null; $(2); } > build/$(1).md \
+	&& mv build/$(1).md runs/$(1).md
+
 # $(call keep_notes,NAME): rewrite runs/NAME.md as the notes above its '## Last run' line, then
 # the last run from build/NAME.txt with its date and exit status, and print it
 keep_notes = { sed '/^\#\# Last run/,$$d' runs/$(1).md 2>/dev/null; echo "\#\# Last run"; echo; \
@@ -138,15 +143,13 @@ slow_start: netlist layout
 s11: netlist layout
 	signoff sim signoff/cavmix.toml sparam --corner $(LOCKED) -j 2 --out build/signoff/s11 \
 		> build/s11.txt 2>&1; status=$$?; \
-	{ sed '/^## Last run/,$$d' runs/s11.md 2>/dev/null; \
-	  $(PYTHON) tools/records.py s11 --status $$status build/s11.txt build/signoff/s11; } \
-		> build/s11.md && mv build/s11.md runs/s11.md || status=1; \
+	$(call keep_record,s11,$(PYTHON) tools/records.py s11 --status $$status build/s11.txt build/signoff/s11) \
+		|| status=1; \
 	cat runs/s11.md; exit $$status
 
 # bounding boxes of the drawn blocks, for the datasheet's area
 area: layout
-	{ sed '/^## Last run/,$$d' runs/area.md 2>/dev/null; $(PYTHON) tools/records.py area $(GDS); } \
-		> build/area.md && mv build/area.md runs/area.md && cat runs/area.md
+	$(call keep_record,area,$(PYTHON) tools/records.py area $(GDS)) && cat runs/area.md
 
 # the datasheet's plots, drawn from the records in runs/ alone; no simulation runs here
 datasheet:
@@ -163,10 +166,8 @@ maps: netlist layout
 	signoff sim crossings/cavmix_crossings.toml twotone --corner $(LOCKED) --at iref=$(IREFS_TWOTONE) -j 3 \
 		--out build/signoff/maps_twotone >> build/maps.txt 2>&1; twotone=$$?; \
 	status=$$((model > twotone ? model : twotone)); \
-	{ sed '/^## Last run/,$$d' runs/model_maps.md 2>/dev/null; \
-	  $(PYTHON) -m cavmix.maps record --status $$status build/maps.txt build/signoff/maps \
-		build/signoff/maps_twotone; } > build/model_maps.md && mv build/model_maps.md runs/model_maps.md \
-		|| status=1; \
+	$(call keep_record,model_maps,$(PYTHON) -m cavmix.maps record --status $$status build/maps.txt \
+		build/signoff/maps build/signoff/maps_twotone) || status=1; \
 	cat runs/model_maps.md; exit $$status
 
 # the model bench at the locked corners, with its noise budget; the notes above the last run in
@@ -174,9 +175,7 @@ maps: netlist layout
 model: netlist layout
 	signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 --out build/signoff/model \
 		> build/model.txt 2>&1; status=$$?; \
-	{ sed '/^## Last run/,$$d' runs/model.md 2>/dev/null; \
-	  $(PYTHON) tools/records.py model --status $$status build/model.txt; } > build/model.md \
-		&& mv build/model.md runs/model.md || status=1; \
+	$(call keep_record,model,$(PYTHON) tools/records.py model --status $$status build/model.txt) || status=1; \
 	cat runs/model.md; exit $$status
 
 # the model bench on a copy of the project with the planted quad fault, to show how far the model
@@ -185,10 +184,10 @@ FAULT := quad_long_gates
 fault_model:
 	rm -rf build/fault_copy && mkdir -p build/fault_copy
 	git ls-files | tar -cf - -T - | tar -xf - -C build/fault_copy
-	cd build/fault_copy && patch -p1 -s < tests/faults/$(FAULT).patch && $(MAKE) -s netlist layout > /dev/null
+	cd build/fault_copy && patch -p1 -s < tests/faults/$(FAULT).patch
+	$(MAKE) -C build/fault_copy -s netlist layout > /dev/null
 	cd build/fault_copy && signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 \
 		--out build/signoff/model > ../model_$(FAULT).txt 2>&1; status=$$?; cd ../..; \
-	{ sed '/^## Last run/,$$d' runs/fault_model.md 2>/dev/null; \
-	  $(PYTHON) tools/records.py model --target fault_model --status $$status build/model_$(FAULT).txt; } > build/fault_model.md \
-		&& mv build/fault_model.md runs/fault_model.md || status=1; \
+	$(call keep_record,fault_model,$(PYTHON) tools/records.py model --target fault_model --status $$status \
+		build/model_$(FAULT).txt) || status=1; \
 	cat runs/fault_model.md; exit $$status
