@@ -3,7 +3,7 @@ cavmix power-up bench: supply and reference ramp in 10 ns with the LO running, t
 .include benches/mixer.inc
 .param rf_amp=0 rf_low=2.44g rf_high_amp=0 rf_high=2.46g lo_amp=0.4472 rf_ac=0 supply_start=0
 
-.save v(xdut.ct) v(xdut.vgq) v(xdut.vbp) v(xdut.vifb) v(xdut.vbn_lo) v(xdut.vbn_if)
+.save v(xdut.ct) v(xdut.vgq) v(xdut.vbp) v(xdut.vbn_lo) v(xdut.vbn_if)
 .tran 20p 3u 0 20p
 
 * The settled level of each bias net comes from a first run that starts with the supply up,
@@ -22,8 +22,6 @@ meas tran vgq_level avg v(xdut.vgq) from=1u to=1.5u
 set vgq_lvl = $&vgq_level
 meas tran vbp_level avg v(xdut.vbp) from=1u to=1.5u
 set vbp_lvl = $&vbp_level
-meas tran vifb_level avg v(xdut.vifb) from=1u to=1.5u
-set vifb_lvl = $&vifb_level
 meas tran vbn_lo_level avg v(xdut.vbn_lo) from=1u to=1.5u
 set vbn_lo_lvl = $&vbn_lo_level
 meas tran vbn_if_level avg v(xdut.vbn_if) from=1u to=1.5u
@@ -34,7 +32,6 @@ run
 let ct_settle_ns = 0
 let vgq_settle_ns = 0
 let vbp_settle_ns = 0
-let vifb_settle_ns = 0
 let vbn_lo_settle_ns = 0
 let vbn_if_settle_ns = 0
 let t0 = 0
@@ -52,10 +49,6 @@ while t0 < 2.99e-6
   if abs(vbp_window - $vbp_lvl) > 0.01 * $vbp_lvl
     let vbp_settle_ns = 1e9 * t1
   end
-  meas tran vifb_window avg v(xdut.vifb) from=$&t0 to=$&t1
-  if abs(vifb_window - $vifb_lvl) > 0.01 * $vifb_lvl
-    let vifb_settle_ns = 1e9 * t1
-  end
   meas tran vbn_lo_window avg v(xdut.vbn_lo) from=$&t0 to=$&t1
   if abs(vbn_lo_window - $vbn_lo_lvl) > 0.01 * $vbn_lo_lvl
     let vbn_lo_settle_ns = 1e9 * t1
@@ -68,13 +61,12 @@ while t0 < 2.99e-6
 end
 meas tran ct_peak max v(xdut.ct) from=10n to=3u
 let ct_overshoot_mv = 1e3 * (ct_peak - $ct_lvl)
-let bias_settle_ns = max(ct_settle_ns, max(vgq_settle_ns, max(vbp_settle_ns, max(vifb_settle_ns, max(vbn_lo_settle_ns, vbn_if_settle_ns)))))
+let bias_settle_ns = max(ct_settle_ns, max(vgq_settle_ns, max(vbp_settle_ns, max(vbn_lo_settle_ns, vbn_if_settle_ns))))
 echo "ct_final_v = $ct_lvl"
 echo "ct_overshoot_mv = $&ct_overshoot_mv"
 echo "ct_settle_ns = $&ct_settle_ns"
 echo "vgq_settle_ns = $&vgq_settle_ns"
 echo "vbp_settle_ns = $&vbp_settle_ns"
-echo "vifb_settle_ns = $&vifb_settle_ns"
 echo "vbn_lo_settle_ns = $&vbn_lo_settle_ns"
 echo "vbn_if_settle_ns = $&vbn_if_settle_ns"
 echo "bias_settle_ns = $&bias_settle_ns"

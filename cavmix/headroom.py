@@ -51,7 +51,6 @@ GROUPS = {
     "bias_mp1": ("cavmix_bias", "pmos", "pref", {"ib_rep", "vdd"}),
     "bias_mp2": ("cavmix_bias", "pmos", "pref", {"vbn_lo", "vdd"}),
     "bias_mp3": ("cavmix_bias", "pmos", "pref", {"vbn_if", "vdd"}),
-    "bias_mp4": ("cavmix_bias", "pmos", "pref", {"vifb", "vdd"}),
     "bias_mp5": ("cavmix_bias", "pmos", "pref", {"vgq", "vdd"}),
     "bias_mpr": ("cavmix_bias", "pmos", "vbp", {"bpdrain", "vdd"}),
 }

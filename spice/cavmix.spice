@@ -5,8 +5,8 @@ xgm    rf_p rf_n cs_p cs_n ct ib_rep vgq vss                 cavmix_gm
 xquad  cs_p cs_n lo_qp lo_qn out_p out_n vss                 cavmix_quad
 xload  vdd out_p out_n vbp vss                               cavmix_load
 xlobuf vdd vss lo_p lo_n lo_qp lo_qn vgq vbn_lo              cavmix_lobuf
-xifbuf vdd vss out_p out_n if_p if_n vifb vbn_if             cavmix_ifbuf
-xbias  vdd vss ibias ib_rep vbp vgq vifb vbn_lo vbn_if       cavmix_bias
+xifbuf vdd vss out_p out_n if_p if_n vbn_if                  cavmix_ifbuf
+xbias  vdd vss ibias ib_rep vbp vgq vbn_lo vbn_if            cavmix_bias
 
 * Estimated wire loads, as the kit's cparasitic so that they follow the cap corner.
 * Each net has one share per block that it enters (named after the block) and one
@@ -46,7 +46,6 @@ xw_if_n_top    if_n  vss cparasitic c=20f
 xw_ib_rep_top  ib_rep vss cparasitic c=20f
 xw_vbp_top     vbp    vss cparasitic c=20f
 xw_vgq_top     vgq    vss cparasitic c=30f
-xw_vifb_top    vifb   vss cparasitic c=20f
 xw_vbn_lo_top  vbn_lo vss cparasitic c=20f
 xw_vbn_if_top  vbn_if vss cparasitic c=20f
 .ends cavmix

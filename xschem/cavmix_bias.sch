@@ -12,10 +12,10 @@ every device keeps 50 mV or more at every corner.} -400 -820 0 0 0.22 0.22 {}
 T {MN1: 13 fingers, 108 uA for the bleeder replica.
 MN2: 6 fingers, 50 uA into the PMOS diode.} -400 -400 0 0 0.22 0.22 {}
 T {PMOS mirror, 8 um x 1 um fingers at 3.1 uA each, wide for a
-low VDSAT, since the vgq and vifb legs have 0.15 V at 1.08 V.
+low VDSAT, since the vgq leg has 0.15 V at 1.08 V.
 MP0, 16 fingers: the diode for MN2's 50 uA.
 MP1, 160 fingers: 500 uA into ib_rep.
-MP2 to MP4, 16 fingers: 50 uA into each leg.
+MP2 and MP3, 16 fingers: 50 uA into each leg.
 MP5, 24 fingers: 75 uA into the vgq leg, which charges about
 6 pF on vgq at power-up; at 37.5 uA ct overshot by 26 mV
 while vgq was still rising (doc/failures.md).} 400 -820 0 0 0.22 0.22 {}
@@ -26,18 +26,13 @@ the bleeders carry 1.29 mA at tt. R2 (about 2.1 kohm) drops
 T {MLO: the LO tail's unit, 50 uA in two 4 um fingers, half the
 first cut's density, for a lower tail VDSAT.
 MIF: 1:10 of each IF sink, 50 uA.} 800 -400 0 0 0.22 0.22 {}
-T {MFR: 1:10 follower replica. MSB, 0.7 um, is narrow and runs in
-triode with its gate at vifb. It puts ifx, and so the
-follower outputs, about 0.13 V above the sink VDSAT,
-for 65 mV of sink margin at the IF trough at fast_cold,
-and leaves MP4 15 mV in saturation at slow_hot.} 1250 -400 0 0 0.22 0.22 {}
 T {MQR: a 64 um quad device cut to 1:10, at 75 uA.
 MGB, 0.75 um, is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus about 40 mV, low enough that MP5
 stays saturated at 1.08 V (6 mV at slow_hot, the
 least of the bias legs) while the LO tail keeps 88 mV.} 1600 -400 0 0 0.22 0.22 {}
-T {C1, C2: decoupling, 30 x 30 um cap_cmim, about 1.4 pF each.
+T {C1: vbp decoupling, 30 x 30 um cap_cmim, about 1.4 pF.
 vgq has none: the LO buffer's bias resistors already hang
 about 5.8 pF on it, and less there settles it sooner.
 Keeps LO common mode off the bias lines.} 400 0 0 0 0.22 0.22 {}
@@ -47,7 +42,6 @@ C {devices/iopin.sym} -700 -480 0 0 {name=p3 lab=ibias}
 C {devices/iopin.sym} -700 -440 0 0 {name=p4 lab=ib_rep}
 C {devices/iopin.sym} -700 -400 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -700 -360 0 0 {name=p6 lab=vgq}
-C {devices/iopin.sym} -700 -320 0 0 {name=p7 lab=vifb}
 C {devices/iopin.sym} -700 -280 0 0 {name=p8 lab=vbn_lo}
 C {devices/iopin.sym} -700 -240 0 0 {name=p9 lab=vbn_if}
 C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R1 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -103,11 +97,6 @@ C {devices/lab_pin.sym} 1070 -630 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1030 -600 0 0 {name=l40 lab=pref}
 C {devices/lab_pin.sym} 1070 -570 0 1 {name=l41 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -600 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MP4 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1270 -630 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1230 -600 0 0 {name=l44 lab=pref}
-C {devices/lab_pin.sym} 1270 -570 0 1 {name=l45 lab=vifb}
-C {devices/lab_pin.sym} 1270 -600 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -630 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pref}
@@ -131,16 +120,6 @@ C {devices/lab_pin.sym} 1070 -290 0 1 {name=l61 lab=vbn_if}
 C {devices/lab_pin.sym} 1030 -260 0 0 {name=l62 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1070 -260 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -260 0 0 {name=MFR l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1270 -290 0 1 {name=l65 lab=vifb}
-C {devices/lab_pin.sym} 1230 -260 0 0 {name=l66 lab=vifb}
-C {devices/lab_pin.sym} 1270 -230 0 1 {name=l67 lab=ifx}
-C {devices/lab_pin.sym} 1270 -260 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -140 0 0 {name=MSB l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1270 -170 0 1 {name=l69 lab=ifx}
-C {devices/lab_pin.sym} 1230 -140 0 0 {name=l70 lab=vifb}
-C {devices/lab_pin.sym} 1270 -110 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1270 -140 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -290 0 1 {name=l73 lab=vgq}
 C {devices/lab_pin.sym} 1630 -260 0 0 {name=l74 lab=vgq}
@@ -154,6 +133,3 @@ C {devices/lab_pin.sym} 1670 -140 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 450 120 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 90 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l82 lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 600 120 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 90 0 0 {name=l83 lab=vifb}
-C {devices/lab_pin.sym} 600 150 0 0 {name=l84 lab=vss}

@@ -10,8 +10,10 @@ the same 6 x 0.89 um bar as the RF port. The input is AC coupled,
 so no DC flows into the source or its DC blocks.} -400 -820 0 0 0.22 0.22 {}
 T {C3, C4: 36 x 36 um cap_cmim, 1.9 pF, bottom plate on the port side;
 33 ohm at 2.4 GHz against about 0.2 pF of gate, so 0.9 of the port
-swing reaches M1 and M2. R3, R4: rhigh 0.5 x 6.6 um, 22 kohm from vgq,
-no DC current; with C3 and C4 the gates settle in about 45 ns.
+swing reaches M1 and M2. R3, R4: rhigh 0.5 x 1.6 um, 5 kohm from vgq,
+no DC current; with C3 and C4 the gates settle in about 10 ns.
+At 22 kohm they took 40 ns and the gain settled inside the
+two-tone record.
 Biasing the port common mode from vgq through 45 kohm charged the
 source's DC blocks too and took microseconds to settle.
 vgq is a quad device's VGS plus a VDSAT and margin, and M1 and M2
@@ -32,8 +34,9 @@ and M3 bring it back to 486 mV and the slow_hot gain to 6.4 dB
 (runs/extraction.md). The drain pole stays above 2.6 GHz.} 500 -820 0 0 0.22 0.22 {}
 T {C1, C2: 26 x 26 um cap_cmim, 1.0 pF, bottom plate on the drain.
 About 0.9 of the drain swing reaches the quad gates and wire.} 500 -200 0 0 0.22 0.22 {}
-T {R7, R8: rhigh 0.5 x 6.6 um, 22 kohm from vgq.
-With C1 and C2 the corner is near 7 MHz.} 900 -820 0 0 0.22 0.22 {}
+T {R7, R8: rhigh 0.5 x 1.6 um, 5 kohm from vgq.
+With C1 and C2 the corner is near 30 MHz and the quad gates'
+mean settles in about 5 ns; they cost 1 to 2 % of LO.} 900 -820 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -520 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -480 0 0 {name=p3 lab=lo_p}
@@ -48,7 +51,7 @@ C {devices/lab_pin.sym} -300 -570 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R2 w=6e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -630 0 1 {name=l3 lab=lo_n}
 C {devices/lab_pin.sym} -200 -570 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=R3 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=R3 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 -430 0 0 {name=l5 lab=vgq}
 C {devices/lab_pin.sym} -300 -370 0 0 {name=l6 lab=gin_p}
 C {sg13g2_pr/cap_cmim.sym} -150 -300 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -57,7 +60,7 @@ C {devices/lab_pin.sym} -150 -270 0 1 {name=l10 lab=lo_p}
 C {sg13g2_pr/cap_cmim.sym} -50 -300 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 -330 0 1 {name=l35 lab=gin_n}
 C {devices/lab_pin.sym} -50 -270 0 1 {name=l36 lab=lo_n}
-C {sg13g2_pr/rhigh.sym} -200 -400 0 0 {name=R4 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 -400 0 0 {name=R4 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -430 0 1 {name=l37 lab=vgq}
 C {devices/lab_pin.sym} -200 -370 0 1 {name=l38 lab=gin_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -500 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -87,9 +90,9 @@ C {devices/lab_pin.sym} 500 -350 0 0 {name=l28 lab=drain_p}
 C {sg13g2_pr/cap_cmim.sym} 620 -380 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l29 lab=lo_qn}
 C {devices/lab_pin.sym} 620 -350 0 1 {name=l30 lab=drain_n}
-C {sg13g2_pr/rhigh.sym} 900 -600 0 0 {name=R7 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -600 0 0 {name=R7 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -630 0 0 {name=l31 lab=vgq}
 C {devices/lab_pin.sym} 900 -570 0 0 {name=l32 lab=lo_qp}
-C {sg13g2_pr/rhigh.sym} 1020 -600 0 0 {name=R8 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1020 -600 0 0 {name=R8 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l33 lab=vgq}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l34 lab=lo_qn}
