@@ -117,17 +117,12 @@ compression: netlist layout
 		--out build/signoff/compression > build/compression.txt 2>&1; status=$$?; \
 	$(call keep_notes,compression); exit $$status
 
-# the long two-tone deck at the four locked corners, read late by its own plan and early by
-# the two-tone plan from the same record; the notes above the last run in runs/drift.md are kept
+# the two-tone bench at the five locked corners, each record read over 30 to 80 ns, from later
+# 50 ns starts and over two cycles of 20 MHz; the notes above the last run in runs/drift.md are kept
 LOCKED := typical,slow_cold,slow_hot,fast_cold
 drift: netlist layout
-	signoff sim crossings/cavmix_crossings.toml twotone_long --corner $(LOCKED) -j 4 \
+	signoff sim signoff/cavmix.toml twotone --corner $(LOCKED),fast_cold_low -j 2 \
 		--out build/signoff/drift > build/drift.txt 2>&1; status=$$?; \
-	for corner in $$(echo $(LOCKED) | tr , ' '); do \
-	  echo "two-tone plan, 30 to 80 ns, on the same record at $$corner:"; \
-	  $(PYTHON) -m cavmix.tones twotone build/signoff/drift/spec/twotone_long/$$corner/twotone_long.txt \
-	    || status=1; \
-	done >> build/drift.txt 2>&1; \
 	$(call keep_notes,drift); exit $$status
 
 # the power-up bench at typical with the bench's DC blocks raised from 20 pF to 100 pF and 1 nF,
