@@ -77,11 +77,13 @@ Recorded runs outside CI, each in runs/ with its date:
 
 | Run | What it shows |
 |---|---|
-| `make drift` (runs/drift.md) | the two-tone records read after 180 ns: IIP3 +4.46 / +2.71 / +3.85 / +4.23 dBm, 0.6 to 1.2 dB under the specification's 30 to 80 ns window, still over +2 dBm |
+| `make drift` (runs/drift.md) | the two-tone bench at the five locked corners, each record read from later starts and over two cycles of 20 MHz: spreads of 0.25 to 0.75 dB, from the LO's settling, in single-corner runs of 2026-12-25 |
 | `make crossings` (runs/crossings.md) | seven crossings outside the locked corners; three rows missed there, listed in signoff/pending |
 | `make compression` (runs/compression.md) | input P1dB -7.8 dBm available at typical; the output peaks at 555 mV at 0 dBm and folds back to 364 mV at +6 dBm |
 | `make slow_start` (runs/slow_start.txt) | the power-up bench with 100 pF and 1 nF DC blocks; ct settles in 460 ns and in over 3 us |
 | `make iip2` (runs/iip2.txt) | IIP2 +29.5 to +31.1 dBm over four seeds, after 100 ns of settling |
+| runs/iip2_settling.md | the IIP2 bench's even part against its record start, which sets its 60 ns of settling |
+| runs/headroom_settling.md | the headroom margins at slow_cold over 25 ns windows to 400 ns, which set the settled window |
 | runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
 | runs/row_checks.md | each of the project's own rows in a case where it fails |
 | runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core |
