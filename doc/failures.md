@@ -35,6 +35,30 @@ term. A grid up to 300 MHz or more made the drift terms nearly collinear with th
 moved a synthetic -60 dBc IM3 by 0.2 dB, so 200 MHz was kept. The test
 `test_if_harmonics_stay_out_of_im3` holds the case: the bare plan reads that IM3 at -19.7 dBc.
 
+Later: the twotone and IIP2 plans fit a constant alone (below), which an unlisted coherent tone
+cannot leak into, and the grid stays.
+
+## Two-tone IM3 scattered by the drift terms
+
+With the IF followers DC coupled, a 250 ns scratch run of the two-tone deck at typical (extracted
+core) was read with 50 ns records started every 5 ns. From 120 to 200 ns, where the circuit has
+settled, the constant, ramp and square fit read the IIP3 at +3.75 to +4.96 dBm, while a constant
+alone read +4.618 to +4.626 dBm. Over one cycle of 20 MHz the ramp and the square are nearly
+collinear with the IM3 tone, so they trade amplitude with it as the start moves. The fix gives
+each plan its own drift order: a constant for the twotone, iip2, lo_leak and lobuf plans, and the
+square kept for convert. The LO leak and the LO drive read the same either way (within 0.3 uV of
+0.14 mV and 0.1 uV of 556 mV), while convert's HD2 at 80 MHz reads -68.9 dBc with a constant
+against -86.3 dBc with the square and about -100 dBc settled, on a 115 ns scratch run of the
+convert deck at typical.
+
+A constant cannot follow a settling tail, so a tail now reaches the one-cycle bin whole: a 1 mV
+differential tail decaying with 170 ns moves a synthetic -55 dBc IM3 to -62.5 dBc. The two-tone
+post therefore also reads the IIP3 from 50 ns records started at 35, 40, 45 and 55 ns and over
+30 to 130 ns, and the row window_agreement holds their spread to 0.3 dB. The test
+`test_tail_keeps_im3_in_the_specification_window` is a listed miss for the extractor, and
+`test_tail_spreads_the_windows` and `test_coupled_floor_spreads_the_windows` show that the row
+catches such a tail.
+
 ## Two ports on one net in xschem
 
 The transconductor's replica first took ib_rep straight onto ct. xschem writes one net for two
@@ -191,6 +215,14 @@ and the drawn core it reads +29.5 to +31.1 dBm over the four seeds (make iip2, 2
 seeds. The seeds differ by under 2 dB, so the IM2 is not mismatch but systematic in the circuit;
 its source has not been found. IIP2 is a stretch row and gates nothing; the row is printed as
 missed.
+
+Later: the cause was the bench, not the circuit. The 10 MHz product is one cycle of the 100 ns
+record, and the IF coupling network's 150 ns tail landed in that bin, as in the two-tone record.
+With the followers DC coupled, the deck now runs each sample twice, the second time with both
+RF tones turned over, and reads the product from half the sum of the two records, where
+anything that follows the RF's sign cancels. The symmetric schematic with no mismatch reads
+-238 dBc there, and the extracted core at typical reads +49.7 and +52.5 dBm for two seeds
+(runs/iip2_settling.md).
 
 ## The sizing series missed the transistor IIP3 by 5 dB
 
