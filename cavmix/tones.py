@@ -379,9 +379,11 @@ def even_and_odd(record, inverted, plan):
     def fit(samples):
         return fit_samples(grid, samples, plan.start, plan.length, plan.output, plan.drift_order)
 
-    ones, others = fit(first), fit(second)
+    straight, turned = fit(first), fit(second)
     for name in ("fund_low", "fund_high"):
-        ratio = others[name].phasor / ones[name].phasor
+        if not straight[name].amplitude > 0:
+            raise RecordError(f"the first record has no {name}")
+        ratio = turned[name].phasor / straight[name].phasor
         if abs(ratio + 1) > INVERSION_TOLERANCE:
             raise RecordError(
                 f"the second record is not the first with the RF inverted: its {name} "
