@@ -49,14 +49,16 @@ GROUPS = {
     "bias_mr2": ("cavmix_gm", "nmos", "vgq", {"ct", "rep_mid"}),
     "bias_mn0": ("cavmix_bias", "nmos", "nbias", {"ncas0", "vss"}),
     "bias_mn1": ("cavmix_bias", "nmos", "nbias", {"ncas1", "vss"}),
-    "bias_mn2": ("cavmix_bias", "nmos", "nbias", {"ncas2", "vss"}),
+    "bias_mn2": ("cavmix_bias", "nmos", "nbias", {"ncas2", "wsrc"}),
+    "bias_mb1": ("cavmix_bias", "nmos", "ct", {"bmid", "vss"}),
+    "bias_mb2": ("cavmix_bias", "nmos", "vgq", {"vbp", "bmid"}),
     "bias_mc0": ("cavmix_bias", "nmos", "ibias", {"nbias", "ncas0"}),
-    "bias_mc1": ("cavmix_bias", "nmos", "ibias", {"vbp", "ncas1"}),
+    "bias_mc1": ("cavmix_bias", "nmos", "ibias", {"pfix", "ncas1"}),
     "bias_mc2": ("cavmix_bias", "nmos", "ibias", {"pref", "ncas2"}),
     "bias_mp1": ("cavmix_bias", "pmos", "pref", {"ib_rep", "vdd"}),
     "bias_mp2": ("cavmix_bias", "pmos", "pref", {"vbn_lo", "vdd"}),
     "bias_mp3": ("cavmix_bias", "pmos", "pref", {"vbn_if", "vdd"}),
-    "bias_mp5": ("cavmix_bias", "pmos", "pref", {"vgq", "vdd"}),
+    "bias_mp5": ("cavmix_bias", "pmos", "pfix", {"vgq", "vdd"}),
     "bias_mpr": ("cavmix_bias", "pmos", "vbp", {"bpdrain", "vdd"}),
 }
 
@@ -102,7 +104,7 @@ def maximum(names):
     return names[0] if len(names) == 1 else f"max({names[0]}, {maximum(names[1:])})"
 
 
-CURRENTS = ("pair_p", "pair_n", "bleed_p")
+CURRENTS = ("pair_p", "pair_n", "bleed_p", "bias_mr1")
 
 
 def vector_lines(groups):
@@ -153,7 +155,10 @@ def window_figures(groups, window, span):
         "cs_margin_v": f"min(pair_p_min_{window}, pair_n_min_{window})",
         "cs_v": f"cs_avg_{window}",
         "pair_ma": pair,
-        "pair_error_pct": f"100 * ({pair} / 2.0 - 1)",
+        # against four times the replica, the design ratio: the replica's own current follows
+        # temperature and the resistor corner by design
+        "pair_error_pct": f"100 * ({pair} / (4e3 * bias_mr1_a_{window}) - 1)",
+        "replica_ma": f"bias_mr1_a_{window} * 1e3",
         "quad_margin_v": minimum([f"quad_{index}_min_{window}" for index in range(1, 5)]),
         "rl_drop_v": f"max(rl_drop_p_{window}, rl_drop_n_{window})",
         "bleeder_margin_v": f"min(bleed_p_min_{window}, bleed_n_min_{window})",
@@ -198,7 +203,7 @@ def deck(header, cells, groups):
 
 
 # Margins and the LO peak keep their worse window. The pair current keeps the window with the
-# larger error, and its mA reading goes with it; the other levels have no worse side and are
+# larger error, and its mA readings go with it; the other levels have no worse side and are
 # read settled.
 LOWER_IS_WORSE = ("_margin_v",)
 SETTLED_LEVELS = ("cs_v", "rl_drop_v", "bleeder_ma")
@@ -222,6 +227,7 @@ def worse(readings):
     pair = early if abs(early["pair_error_pct"]) > abs(settled["pair_error_pct"]) else settled
     chosen["pair_error_pct"] = pair["pair_error_pct"]
     chosen["pair_ma"] = pair["pair_ma"]
+    chosen["replica_ma"] = pair["replica_ma"]
     missing = set(early) - set(chosen)
     if missing:
         raise SimulationError(f"no rule picks the worse window of {sorted(missing)}")

@@ -6,7 +6,7 @@ xquad  cs_p cs_n lo_qp lo_qn out_p out_n vss                 cavmix_quad
 xload  vdd out_p out_n vbp vss                               cavmix_load
 xlobuf vdd vss lo_p lo_n lo_qp lo_qn vgq vbn_lo              cavmix_lobuf
 xifbuf vdd vss out_p out_n if_p if_n vbn_if                  cavmix_ifbuf
-xbias  vdd vss ibias ib_rep vbp vgq vbn_lo vbn_if            cavmix_bias
+xbias  vdd vss ibias ib_rep vbp vgq vbn_lo vbn_if ct         cavmix_bias
 
 * Estimated wire loads, as the kit's cparasitic so that they follow the cap corner.
 * Each net has one share per block that it enters (named after the block) and one

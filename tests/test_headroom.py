@@ -77,6 +77,7 @@ def window_readings(early_quad, settled_quad, early_peak, settled_peak, early_er
     def reading(quad, peak, error):
         return {"quad_margin_v": quad, "bias_mp5_v": quad + 0.1, "lo_peak_v": peak,
                 "pair_error_pct": error, "pair_ma": 2.0 * (1 + error / 100),
+                "replica_ma": 0.5 + error / 1000,
                 "cs_v": 0.3 + quad, "rl_drop_v": 0.3 + peak, "bleeder_ma": 1.4 + quad}
     return {"early": reading(early_quad, early_peak, early_error),
             "settled": reading(settled_quad, settled_peak, settled_error)}
@@ -93,6 +94,7 @@ def test_the_worse_window_is_kept(early, settled):
     assert figures["lo_peak_v"] == pytest.approx(1.12)
     assert figures["pair_error_pct"] == pytest.approx(-6.0)
     assert figures["pair_ma"] == pytest.approx(1.88)
+    assert figures["replica_ma"] == pytest.approx(0.494)
     assert figures["cs_v"] == pytest.approx(0.3 + settled[0])
     assert figures["rl_drop_v"] == pytest.approx(0.3 + settled[1])
     assert figures["bleeder_ma"] == pytest.approx(1.4 + settled[0])

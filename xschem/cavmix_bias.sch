@@ -4,30 +4,52 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: mirrors and replica legs from ibias} 0 -900 0 0 0.5 0.5 {}
-T {NMOS mirror MN0 to MN2, 1 um x 2 um fingers at 8.3 uA each, narrow
+T {Bias: degenerated pair-current leg, mirrors and replica legs from ibias} 0 -900 0 0 0.5 0.5 {}
+T {NMOS mirror MN0 and MN1, 1 um x 2 um fingers at 8.3 uA each, narrow
 for a large VGS - VDSAT. Cascodes MC0 to MC2 are 8 um x 0.5 um fingers,
 wide for a low VDSAT. R1 (about 1 kohm) splits what is left, so
 every device keeps 50 mV or more at every corner.} -400 -820 0 0 0.22 0.22 {}
-T {MN1: 13 fingers, 108 uA for the bleeder replica.
-MN2: 6 fingers, 50 uA into the PMOS diode.} -400 -400 0 0 0.22 0.22 {}
+T {MN1: 6 fingers, 50 uA into the fixed PMOS diode MPF (pfix).
+MN2: 48 fingers at a quarter of MN0's density, source on
+RH (rhigh 1 x 1.4 um) and RW (rppd 1 x 7.5 um), about 4 kohm.
+Its current is VGS(MN0) - VGS(MN2) over RH + RW, 47 uA at tt,
+0.77 of that cold with wcs resistors and 1.37 hot with bcs:
+the difference falls with the mobility and rhigh falls
+2300 ppm/K, so the pair's gm and the gain spread less over the
+corners than at a fixed current (3.8 dB down to about 0.6 dB).
+Half of RW as rhigh doubled the tracking that rppd alone gave.} -400 -400 0 0 0.22 0.22 {}
 T {PMOS mirror, 8 um x 1 um fingers at 3.1 uA each, wide for a
 low VDSAT, since the vgq leg has 0.15 V at 1.08 V.
-MP0, 16 fingers: the diode for MN2's 50 uA.
-MP1, 160 fingers: 500 uA into ib_rep.
-MP2 and MP3, 16 fingers: 50 uA into each leg.
-MP5, 24 fingers: 75 uA into the vgq leg, which charges about
-6 pF on vgq at power-up; at 37.5 uA ct overshot by 26 mV
-while vgq was still rising (doc/failures.md).} 400 -820 0 0 0.22 0.22 {}
-T {MPR: 1:11.3 replica of a 1248 um bleeder, 108 uA, so
-the bleeders carry 1.29 mA at tt. R2 (about 2.1 kohm) drops
-0.23 V between drain and gate, so its VDS is near the bleeders'
-0.28 V and it stays saturated at fast_cold.} 400 -400 0 0 0.22 0.22 {}
-T {MLO: the LO tail's unit, 50 uA in two 4 um fingers, half the
-first cut's density, for a lower tail VDSAT.
-MIF: 1:10 of each IF sink, 50 uA.} 800 -400 0 0 0.22 0.22 {}
-T {MQR: a 64 um quad device cut to 1:10, at 75 uA.
-MGB, 0.75 um, is a narrow M1 in triode with its gate at vgq.
+MP0, 16 fingers: the diode for MN2's tracking current (pref).
+MP1, 136 fingers: 400 uA at tt into ib_rep, so the pair runs
+1.6 mA a side at tt, 1.2 mA cold and 2.15 mA at slow_hot.
+MP2 and MP3, 16 fingers: the LO tail and IF sink units, which
+track too, so the limited LO falls at cold and rises hot.
+MPF, 16 fingers: the diode for MN1's fixed 50 uA (pfix).
+MP5, 48 fingers on pfix: 150 uA into the vgq leg. At 37.5 uA ct
+overshot by 26 mV at power-up while vgq was still rising, and
+at 75 uA vgq still settled with 30 ns after the LO started and
+moved the two-tone IM3 inside the record (doc/failures.md).
+vgq stays on the fixed mirror: tracked, the leg ran 100 uA at
+slow_hot and MP5 left saturation, which cost the quad its margin.
+MPX, 10 fingers on pfix: 31 uA into vbp, see MPR.} 400 -820 0 0 0.22 0.22 {}
+T {MPR: 1:5.7 replica of a 1248 um bleeder. It carries what
+MB1 and MB2 sink from vbp less MPX's fixed 31 uA. MB1 (gate ct)
+and MB2 (gate vgq) copy the transconductor's replica stack at 1:2,
+so the bleeders carry 0.705 of the pair current less 0.17 mA and
+RL the rest: a fixed share alone left RL 0.24 V cold (bleeders
+short of VDS) and 0.35 V at slow_hot (quad short of VDS); the
+split holds the RL drop at 0.26 to 0.32 V. The copy is half the
+replica's size for matching. R2 (about 1 kohm) drops about 0.2 V
+between drain and gate, so MPR's VDS is near the bleeders' own.
+At 1:11.3 vbp recovered from the LO's start with 14 ns and
+moved the IM3 inside the two-tone record; twice the current
+halves that.} 400 -400 0 0 0.22 0.22 {}
+T {MLO: the LO tail's unit, 47 uA at tt in three 4 um fingers, a
+third of the first cut's density, for a lower tail VDSAT.
+MIF: 1:10 of each IF sink. Both follow MN2's tracking current.} 800 -400 0 0 0.22 0.22 {}
+T {MQR: a 64 um quad device cut to 1:5, at 150 uA.
+MGB, two 0.75 um fingers, is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus about 40 mV, low enough that MP5
 stays saturated at 1.08 V (6 mV at slow_hot, the
@@ -44,6 +66,7 @@ C {devices/iopin.sym} -700 -400 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -700 -360 0 0 {name=p6 lab=vgq}
 C {devices/iopin.sym} -700 -280 0 0 {name=p8 lab=vbn_lo}
 C {devices/iopin.sym} -700 -240 0 0 {name=p9 lab=vbn_if}
+C {devices/iopin.sym} -700 -200 0 0 {name=p10 lab=ct}
 C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R1 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l2 lab=nbias}
@@ -57,12 +80,12 @@ C {devices/lab_pin.sym} -230 -510 0 1 {name=l7 lab=ncas0}
 C {devices/lab_pin.sym} -270 -480 0 0 {name=l8 lab=nbias}
 C {devices/lab_pin.sym} -230 -450 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} -230 -480 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 -600 0 0 {name=MC1 l=0.5u w=416u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -30 -630 0 1 {name=l11 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 -600 0 0 {name=MC1 l=0.5u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -30 -630 0 1 {name=l11 lab=pfix}
 C {devices/lab_pin.sym} -70 -600 0 0 {name=l12 lab=ibias}
 C {devices/lab_pin.sym} -30 -570 0 1 {name=l13 lab=ncas1}
 C {devices/lab_pin.sym} -30 -600 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 -480 0 0 {name=MN1 l=2u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 -480 0 0 {name=MN1 l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -30 -510 0 1 {name=l15 lab=ncas1}
 C {devices/lab_pin.sym} -70 -480 0 0 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} -30 -450 0 1 {name=l17 lab=vss}
@@ -72,17 +95,17 @@ C {devices/lab_pin.sym} 170 -630 0 1 {name=l19 lab=pref}
 C {devices/lab_pin.sym} 130 -600 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 170 -570 0 1 {name=l21 lab=ncas2}
 C {devices/lab_pin.sym} 170 -600 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -480 0 0 {name=MN2 l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -480 0 0 {name=MN2 l=2u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -510 0 1 {name=l23 lab=ncas2}
 C {devices/lab_pin.sym} 130 -480 0 0 {name=l24 lab=nbias}
-C {devices/lab_pin.sym} 170 -450 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 170 -450 0 1 {name=l25 lab=wsrc}
 C {devices/lab_pin.sym} 170 -480 0 1 {name=l26 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -600 0 0 {name=MP0 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -630 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 430 -600 0 0 {name=l28 lab=pref}
 C {devices/lab_pin.sym} 470 -570 0 1 {name=l29 lab=pref}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -600 0 0 {name=MP1 l=1u w=1280u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -600 0 0 {name=MP1 l=1u w=1088u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -630 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 630 -600 0 0 {name=l32 lab=pref}
 C {devices/lab_pin.sym} 670 -570 0 1 {name=l33 lab=ib_rep}
@@ -97,20 +120,20 @@ C {devices/lab_pin.sym} 1070 -630 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1030 -600 0 0 {name=l40 lab=pref}
 C {devices/lab_pin.sym} 1070 -570 0 1 {name=l41 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -600 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -600 0 0 {name=MP5 l=1u w=384u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -630 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pref}
+C {devices/lab_pin.sym} 1430 -600 0 0 {name=l48 lab=pfix}
 C {devices/lab_pin.sym} 1470 -570 0 1 {name=l49 lab=vgq}
 C {devices/lab_pin.sym} 1470 -600 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -260 0 0 {name=MPR l=0.5u w=220u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -290 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 430 -260 0 0 {name=l52 lab=vbp}
 C {devices/lab_pin.sym} 470 -230 0 1 {name=l53 lab=bpdrain}
 C {devices/lab_pin.sym} 470 -260 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 -260 0 0 {name=R2 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -260 0 0 {name=R2 w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -290 0 0 {name=l55 lab=bpdrain}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l56 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -260 0 0 {name=MLO l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 870 -290 0 1 {name=l57 lab=vbn_lo}
 C {devices/lab_pin.sym} 830 -260 0 0 {name=l58 lab=vbn_lo}
 C {devices/lab_pin.sym} 870 -230 0 1 {name=l59 lab=vss}
@@ -120,12 +143,12 @@ C {devices/lab_pin.sym} 1070 -290 0 1 {name=l61 lab=vbn_if}
 C {devices/lab_pin.sym} 1030 -260 0 0 {name=l62 lab=vbn_if}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1070 -260 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -260 0 0 {name=MQR l=0.13u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -290 0 1 {name=l73 lab=vgq}
 C {devices/lab_pin.sym} 1630 -260 0 0 {name=l74 lab=vgq}
 C {devices/lab_pin.sym} 1670 -230 0 1 {name=l75 lab=gqx}
 C {devices/lab_pin.sym} 1670 -260 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -140 0 0 {name=MGB l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -170 0 1 {name=l77 lab=gqx}
 C {devices/lab_pin.sym} 1630 -140 0 0 {name=l78 lab=vgq}
 C {devices/lab_pin.sym} 1670 -110 0 1 {name=l79 lab=vss}
@@ -133,3 +156,29 @@ C {devices/lab_pin.sym} 1670 -140 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 450 120 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 90 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 450 150 0 0 {name=l82 lab=vbp}
+C {sg13g2_pr/rhigh.sym} 300 -400 0 0 {name=RH w=1e-6 l=1.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 -430 0 0 {name=l85 lab=wsrc}
+C {devices/lab_pin.sym} 300 -370 0 0 {name=l86 lab=wmid}
+C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=RW w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 -330 0 0 {name=l87 lab=wmid}
+C {devices/lab_pin.sym} 300 -270 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MPF l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 -630 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1230 -600 0 0 {name=l90 lab=pfix}
+C {devices/lab_pin.sym} 1270 -570 0 1 {name=l91 lab=pfix}
+C {devices/lab_pin.sym} 1270 -600 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -600 0 0 {name=MPX l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1870 -630 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1830 -600 0 0 {name=l94 lab=pfix}
+C {devices/lab_pin.sym} 1870 -570 0 1 {name=l95 lab=vbp}
+C {devices/lab_pin.sym} 1870 -600 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -80 0 0 {name=MB2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 470 -110 0 1 {name=l97 lab=vbp}
+C {devices/lab_pin.sym} 430 -80 0 0 {name=l98 lab=vgq}
+C {devices/lab_pin.sym} 470 -50 0 1 {name=l99 lab=bmid}
+C {devices/lab_pin.sym} 470 -80 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 40 0 0 {name=MB1 l=0.13u w=8.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 470 10 0 1 {name=l101 lab=bmid}
+C {devices/lab_pin.sym} 430 40 0 0 {name=l102 lab=ct}
+C {devices/lab_pin.sym} 470 70 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 470 40 0 1 {name=l104 lab=vss}

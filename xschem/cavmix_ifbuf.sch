@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {IF buffer: DC-coupled NMOS source followers} 0 -900 0 0 0.5 0.5 {}
-T {M1, M2: 160 um x 0.25 um, 80 fingers of 2 um, 0.5 mA each.
+T {M1, M2: 160 um x 0.25 um, 80 fingers of 2 um, 0.47 mA each at tt.
 Gates straight on out_p and out_n. The old 3 pF coupling cap
 into 50 kohm settled with 150 ns and left a tail in the two-tone
 record (doc/failures.md). Wide and at low density for a VGS of
 about 0.45 V, so the sinks keep over 0.1 V of margin at the IF
 trough at 1.08 V; L = 0.25 um for a higher output resistance.} 100 -820 0 0 0.22 0.22 {}
-T {M3, M4: 400 um x 1 um, 100 fingers of 4 um, 0.5 mA each.
-1:10 copies of the vbn_if diode in the bias block.
-Wide for a low VDSAT at the IF trough at fast_cold.
-L = 1 um keeps the current within 6 % of 0.5 mA over the corners.} 100 -460 0 0 0.22 0.22 {}
+T {M3, M4: 400 um x 1 um, 100 fingers of 4 um, 0.47 mA each at tt.
+1:10 copies of the vbn_if diode in the bias block, whose current
+tracks the pair's: 0.36 mA at the cold corners, 0.64 mA at slow_hot.
+Wide for a low VDSAT at the IF trough at fast_cold.} 100 -460 0 0 0.22 0.22 {}
 C {devices/iopin.sym} -700 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -520 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 -480 0 0 {name=p3 lab=out_p}

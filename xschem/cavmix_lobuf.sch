@@ -24,10 +24,12 @@ about half the on quad's current density, so that gates at vgq
 leave the tail its margin.
 The 0.45 V peak differential at the port steers the tail almost
 fully. M2's drain feeds lo_qp, so lo_qp is in phase with lo_p.} 0 -820 0 0 0.22 0.22 {}
-T {M3: 128 fingers of 4 um x 0.5 um, 64 copies of the two-finger
-50 uA vbn_lo diode. 3.2 mA at tt, for the LO drive that the drawn
-quad's wiring costs (about 40 fF more on each LO net than estimated);
-25 uA a finger keeps its VDSAT low for the tail margin at slow_hot.} 0 -200 0 0 0.22 0.22 {}
+T {M3: 192 fingers of 4 um x 0.5 um, 64 copies of the three-finger
+vbn_lo diode. 3.2 mA at tt, for the LO drive that the drawn quad's
+wiring costs (about 40 fF more on each LO net than estimated).
+The tail tracks the pair's bias and carries 4.4 mA at slow_hot;
+17 uA a finger at tt keeps its VDSAT low enough for the tail
+margin there (38 mV at 25 uA a finger).} 0 -200 0 0 0.22 0.22 {}
 T {R5, R6 = 270 ohm: 4 um wide, 3.9 um long. With the drawn core
 the LO at the quad fell from 468 to 410 mV at slow_hot; these loads
 and M3 bring it back to 486 mV and the slow_hot gain to 6.4 dB
@@ -73,7 +75,7 @@ C {devices/lab_pin.sym} 300 -530 0 1 {name=l15 lab=drain_p}
 C {devices/lab_pin.sym} 260 -500 0 0 {name=l16 lab=gin_n}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 300 -500 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=0.5u w=512u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -320 0 0 {name=M3 l=0.5u w=768u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 160 -320 0 0 {name=l20 lab=vbn_lo}
 C {devices/lab_pin.sym} 200 -290 0 1 {name=l21 lab=vss}
