@@ -84,7 +84,7 @@ clean:
 
 # the short benches, then the two-tone run, at the crossings that no locked corner covers;
 # outside CI, so a missed row is recorded here and gates nothing
-CROSSINGS := fast_hot_low,slow_cold_bcs,typical_bcs,typical_wcs,fast_hot,fast_cold_low,slow_hot_high
+CROSSINGS := fast_hot_low,slow_cold_bcs,typical_bcs,typical_wcs,fast_hot,slow_hot_high,slow_hot_wcs,fast_hot_low_wcs
 crossings: netlist layout
 	signoff sim crossings/cavmix_crossings.toml convert headroom lobuf --corner $(CROSSINGS) -j 4 \
 		--out build/signoff/crossings > build/crossings.txt 2>&1; short=$$?; \
@@ -119,9 +119,9 @@ compression: netlist layout
 
 # the two-tone bench at the five locked corners, each record read over 30 to 80 ns, from later
 # 50 ns starts and over two cycles of 20 MHz; the notes above the last run in runs/drift.md are kept
-LOCKED := typical,slow_cold,slow_hot,fast_cold
+LOCKED := typical,slow_cold,slow_hot,fast_cold,fast_cold_low
 drift: netlist layout
-	signoff sim signoff/cavmix.toml twotone --corner $(LOCKED),fast_cold_low -j 2 \
+	signoff sim signoff/cavmix.toml twotone --corner $(LOCKED) -j 2 \
 		--out build/signoff/drift > build/drift.txt 2>&1; status=$$?; \
 	$(call keep_notes,drift); exit $$status
 

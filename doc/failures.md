@@ -263,3 +263,52 @@ transconductor pair about 30 %, as DR-9 of the design review expected. Lower ble
 a lower bleeder gm, that is a longer or less driven bleeder, which costs the output headroom that
 the IIP3 depends on. The stretch row gates nothing, and it is printed as missed.
 
+
+## Two-tone IIP3 read high from the IF coupling tail
+
+The signed-off IIP3 of the drawn core read 0.5 to 1.2 dB high. The IF followers were AC coupled
+through 3 pF into about 46 kohm, a 150 ns time constant, and the IF tones switched on at t = 0
+left a differential tail of about -1 mV at 30 ns. The 20 MHz product is one cycle of the 50 ns
+record, and the drift terms could not tell one cycle from a tail, so the tail landed in that bin:
+at slow_cold the same 400 ns run read +3.78, +0.99 and +0.76 dBm with the record started at 30,
+35 and 40 ns, and +2.5 dBm from 100 and 200 ns records. The review of the drawn core found it by
+moving the record's start. The followers are now DC coupled (160 um / 0.25 um, gates on the mixer
+outputs), which also removes the vifb leg, and the two-tone post reads every record from five
+starts and over two cycles (row window_agreement). The note on the fold-back in compression
+above met the same coupling network from the large-signal side.
+
+## Settled IIP3 under +4 dBm at the cold corners: the gain spread
+
+With the tail gone the settled IIP3 was +2.8 dBm at slow_cold and +2.6 dBm at fast_cold_low. A
+scratch probe in the design review traced it to the IF swing acting back through the stack at
+1.08 V, about 1.2 dB of IIP3 for each dB of gain, and the gain spread 3.8 dB over the corners
+(6.9 dB single tone at slow_hot to 10.7 dB at fast_cold) because the pair ran 2.0 mA everywhere
+while gm followed the mobility and RL the rppd corner. The pair now takes its bias from a
+degenerated leg in the bias block (MN2 at a lower density than the reference diode, rhigh and
+rppd in its source), whose current falls with the mobility and with rhigh, 0.77 of typical cold
+with wcs resistors and 1.37 hot with bcs. Single-tone gain now spans 7.5 to 8.1 dB.
+
+Three things failed on the way (runs/iip3_attempts.md, attempt 6):
+- The pair current rising 37 % at slow_hot took the quad and the vgq leg's PMOS into triode and
+  the IIP3 there to +2.2 dBm. The tracked current was scaled to 1.6 mA at typical, and the vgq
+  leg went onto a fixed mirror, since at 85 C a tracked leg left MP5 no VDS.
+- With the bleeders a fixed share of the tracked pair current, RL dropped 0.24 V cold (bleeders
+  short of VDS) and 0.35 V at slow_hot (quad short of VDS). With RL's current fixed instead, the
+  bleeders carried 1.5 mA at slow_hot with 33 mV of margin and the IIP3 there fell to +1.6 dBm.
+  The bleeders now carry 0.705 of the pair current less 0.17 mA, from a copy of the pair's replica
+  less a fixed current, which keeps the RL drop at 0.26 to 0.32 V.
+- The tracked LO tail left 38 mV of tail margin at slow_hot, where it carries 4.4 mA. Putting the
+  tail on the fixed mirror gave the margin back but raised the LO at the cold corners, and their
+  window spread went over 0.3 dB. The tail unit now runs at a third of the first cut's density.
+
+## Bias nodes settling inside the two-tone record
+
+After the change above every corner met +4 dBm settled, but the IIP3 read from record starts of
+30 to 55 ns still spread 0.27 to 0.6 dB, with the 45 ns start the lowest. Subtracting each record
+from itself one 50 ns period later (every tone is a multiple of 20 MHz, so the settled record
+repeats exactly) showed the output common mode settling with 14 ns and the bleeder gate vbp with
+15 ns after the LO starts, and vgq with 30 ns. vbp carries about 7 pF of the bleeders' gates behind the
+replica MPR's 1/gm, and the bleeders' gate-drain capacitance kicks it when the LO's start moves
+the outputs. A 2 pF cap on vgq and 2.2 kohm quad-gate bias resistors changed nothing (scratch
+runs at typical). Twice the replica's current (MPR 1:5.7, its copy of the pair's replica at 1:2)
+and twice the vgq leg's (150 uA) brought the spread to 0.10 to 0.27 dB.

@@ -122,3 +122,33 @@ E12 is committed; its two-tone figures are those of the full `signoff run` of 20
 extracted core. The worst corner is +3.78 dBm at slow_cold, 1.78 dB over the limit, and slow_hot
 keeps 0.47 dB of gain margin. runs/drift.md reads the same records later and finds the IIP3
 lower once the IF coupling network has settled.
+
+## Attempt 6: settled IIP3 of +4 dBm at every corner
+
+The target of this attempt is the settled IIP3, read over the 100 ns record from 30 to 130 ns
+with a constant drift term, at least +4 dBm at the five locked corners, with the IIP3 read from
+record starts of 30 to 55 ns within 0.3 dB of each other. Starting point: the followers DC coupled
+and the LO buffer's bias resistors at 5 kohm (committed), where the design review's probe read
++4.68 / +2.81 / +4.01 / +4.51 / +2.56 dBm settled (typical, slow_cold, slow_hot, fast_cold,
+fast_cold_low). Scratch copies of build/netlist/cavmix_bias.spice (and of cavmix_lobuf.spice for
+W11), extracted core, through `signoff sim signoff/cavmix.toml convert headroom lobuf` and the
+two-tone deck run to 130 ns, 2026-12-25. Each copy adds to the one above it unless it says
+otherwise. Gains are single tone (convert) in the order above; IIP3 is settled.
+
+| Copy | Change | Gain dB | Settled IIP3 dBm | Rows missed |
+|---|---|---|---|---|
+| D0 | DC-coupled followers, 5 kohm LO bias (committed) | 9.10 / 9.79 / 6.93 / 10.75 / 10.00 | not run | quad 33.6 mV at fast_cold_low |
+| W1 | pref from a degenerated leg: MN2 48 fingers on rppd 1 x 15 um; bleeder replica sunk by a 1:4.7 copy of the pair's replica | 9.08 / 9.09 / 7.65 / 9.63 / 9.08 | not run | not run |
+| W2 | W1 with the LO tail and IF sinks on the fixed reference | 9.10 / 9.34 / 7.40 / 9.95 / 9.38 | not run | not run |
+| W3 | W1 with rhigh 1 x 1.4 um and rppd 1 x 7.5 um in MN2's source | 8.77 / 8.21 / 7.72 / 8.67 / 8.16 | slow_cold +3.65, slow_hot +2.21, fast_cold_low +3.76 | quad -29 mV and the vgq leg's PMOS -46 mV at slow_hot |
+| W4 | W3 with ib_rep cut to 136 fingers (pair 1.6 mA at typical) | 8.13 / 7.55 / 7.42 / 7.94 / 7.47 | +5.57 / +4.20 / +3.68 / +5.10 / +4.35 | quad 4 mV, vgq leg -46 mV at slow_hot |
+| W5 | W4 with the vgq leg cut to 20 fingers | not run | slow_cold +3.88, slow_hot +4.06 | quad 21 mV, vgq leg -15 mV at slow_hot |
+| W6 | W4 with the vgq leg on a fixed mirror (pfix) | not run | slow_cold +4.53, slow_hot +4.16, fast_cold_low +4.81 | quad 27 mV at slow_hot |
+| W7 | W6 with the bleeders at the pair current less a fixed 0.6 mA | not run | slow_cold +4.71, slow_hot +1.63, fast_cold_low +5.17 | bleeder 33 mV at slow_hot |
+| W8 | bleeders at 0.8 of the pair current less 0.28 mA | not run | slow_cold +4.41, slow_hot +2.48, fast_cold_low +4.72 | bleeder 48 mV at slow_hot |
+| W9 | bleeders at 0.705 of the pair current less 0.17 mA | 8.11 / 7.64 / 7.49 / 8.03 / 7.56 | +5.52 / +4.66 / +4.19 / +5.97 / +5.05 | LO tail 38 mV at slow_hot; record starts spread 0.27 to 0.61 dB |
+| W10 | W9 with the bleeder replica and its copy doubled (MPR 1:5.7), and the vgq leg doubled (150 uA) | 8.12 / 7.65 / 7.50 / 8.04 / 7.57 | +5.77 / +4.94 / +4.15 / +6.47 / +5.38 | LO tail 38 mV at slow_hot; record starts spread 0.11 to 0.24 dB |
+| W11 | W10 with the LO tail on the fixed mirror | not run | slow_cold +5.13, slow_hot +3.91, fast_cold_low +5.68 | record starts spread 0.33 and 0.44 dB at slow_cold and fast_cold_low |
+| W12 | W10 with the LO tail unit at a third of the first cut's density (MLO three fingers, tail 192) | not run | slow_cold +5.05, slow_hot +4.13, fast_cold_low +5.51 | none at the corners run |
+
+W12 is committed. Its figures at every corner are those of the full sign-off run below.
