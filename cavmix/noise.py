@@ -66,7 +66,7 @@ CONTRIBUTORS = {
     "quad": "switching quad (cavmix_quad)",
     "rl": "load resistors RL (rppd in cavmix_load)",
     "bleeders": "PMOS bleeders (cavmix_load)",
-    "ifbuf": "IF followers and their gate bias (cavmix_ifbuf)",
+    "ifbuf": "IF followers and their sinks (cavmix_ifbuf)",
     "lo_net": "LO-net resistors (bench rppd in place of the LO buffer)",
     "bias": "bias block (cavmix_bias)",
     "if_load": "IF load, 10 kohm (bench)",

@@ -136,7 +136,9 @@ def test_every_schematic_device_has_a_contributor():
     assert vectors["onoise_n.xdut.xgm.xm1.nsg13_lv_nmos"] == "gm"
     assert vectors["onoise_n.xdut.xload.xr2.nr1"] == "rl"
     assert vectors["onoise_n.xdut.xload.xm2.nsg13_lv_pmos"] == "bleeders"
-    assert vectors["onoise_n.xdut.xifbuf.xr1.nr1"] == "ifbuf"
+    assert vectors["onoise_n.xdut.xifbuf.xm1.nsg13_lv_nmos"] == "ifbuf"
+    assert vectors["onoise_n.xdut.xifbuf.xm3.nsg13_lv_nmos"] == "ifbuf"
+    assert not any(vector.startswith("onoise_n.xdut.xifbuf.xr") for vector in vectors)
     assert vectors["onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos"] == "bias"
     assert not any(".xlobuf." in vector for vector in vectors)
 
