@@ -32,16 +32,18 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
 FIXTURE = ROOT / "benches" / "mixer.inc"
 
-# model nodes: the common-source nodes, the mixer outputs, the follower gates and the IF outputs
-NODES = ["cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n", "if_p", "if_n"]
+# model nodes: the common-source nodes, the mixer outputs, which are the follower gates, and the
+# IF outputs
+NODES = ["cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n"]
 
-# device roles, found by their nets: cell, kind, gate, the two channel ends
+# device roles, found by their nets: cell, kind, gate, and the channel ends as the model reads
+# them, drain then source
 ROLES = {
-    "pair": ("cavmix_gm", "nmos", "rf_p", {"cs_p", "vss"}),
-    "switch": ("cavmix_quad", "nmos", "lo_qp", {"cs_p", "out_p"}),
-    "bleeder": ("cavmix_load", "pmos", "vbp", {"out_p", "vdd"}),
-    "follower": ("cavmix_ifbuf", "nmos", "gate_p", {"vdd", "if_p"}),
-    "sink": ("cavmix_ifbuf", "nmos", "vbn_if", {"if_p", "vss"}),
+    "pair": ("cavmix_gm", "nmos", "rf_p", ("cs_p", "vss")),
+    "switch": ("cavmix_quad", "nmos", "lo_qp", ("out_p", "cs_p")),
+    "bleeder": ("cavmix_load", "pmos", "vbp", ("out_p", "vdd")),
+    "follower": ("cavmix_ifbuf", "nmos", "out_p", ("vdd", "if_p")),
+    "sink": ("cavmix_ifbuf", "nmos", "vbn_if", ("if_p", "vss")),
 }
 BODY_STEPS = {"pair": (0.0,), "switch": tuple(round(0.1 * k, 1) for k in range(8)),
               "bleeder": (0.0,), "follower": tuple(round(0.1 * k, 1) for k in range(8)), "sink": (0.0,)}
@@ -55,8 +57,8 @@ PROBE_EMF = 2.515e-3
 PROBE_FREQUENCY = 2.440e9
 LO_START, LO_LENGTH = 15e-9, 25e-9
 HARMONICS = 8
-LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n",
-           "if_p", "if_n", "port_p", "port_n", "vbp", "vifb", "vbn_if", "vdd"]
+LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n", "port_p", "port_n",
+           "vbp", "vbn_if", "vdd"]
 
 TWO_TONE_EMF = 25.15e-3
 POINTS = 64
@@ -81,7 +83,12 @@ def flatten(cells):
     return flat
 
 
+def local(net):
+    return net.split(".")[-1]
+
+
 def mos_role(flat, role):
+    """The devices of a role, each turned so that its drain is the role's drain net."""
     cell, kind, gate, ends = ROLES[role]
     model = f"sg13_lv_{kind}"
     found = []
@@ -89,12 +96,29 @@ def mos_role(flat, role):
         if parent != cell or instance.model != model or len(instance.nodes) != 4:
             continue
         drain, device_gate, source, _ = instance.nodes
-        local = {net.split(".")[-1] for net in (drain, source)}
-        if device_gate.split(".")[-1] == gate and local == ends:
-            found.append(instance)
+        if local(device_gate) == gate and {local(drain), local(source)} == set(ends):
+            found.append(oriented(instance, ends[0]))
     if not found:
         raise SimulationError(f"no {kind} in {cell} with its gate on {gate} between {sorted(ends)}")
     return found
+
+
+JUNCTION_PAIRS = (("ad", "as"), ("pd", "ps"))
+
+
+def oriented(instance, drain):
+    """The instance with drain as its drain. Extraction names either channel end the drain, and
+    its ad and pd belong to that end, so a turned device takes its junctions along by net."""
+    if local(instance.nodes[0]) == drain:
+        return instance
+    if local(instance.nodes[2]) != drain:
+        raise SimulationError(f"{instance.name} has no channel end on {drain}")
+    turned = {}
+    for first, second in JUNCTION_PAIRS:
+        turned[first], turned[second] = second, first
+    parameters = re.sub(r"\b(ad|as|pd|ps)=", lambda found: f"{turned[found[1]]}=", instance.parameters)
+    nodes = [instance.nodes[2], instance.nodes[1], instance.nodes[0], *instance.nodes[3:]]
+    return Instance(instance.name, nodes, instance.model, parameters)
 
 
 def multiplier(instance):
@@ -187,6 +211,14 @@ def passive_values(work, header, passives):
 
 
 DEVICE_CAPS = ("cdd", "css", "cgg", "cgdol", "cgsol", "cjd", "cjs")
+
+
+def drain_side(values):
+    return values["cdd"] + values["cgdol"] + values["cjd"]
+
+
+def source_side(values):
+    return values["css"] + values["cgsol"] + values["cjs"]
 
 
 def device_capacitance(work, header, points):
@@ -303,41 +335,41 @@ def collect_parameters(work, cells_path, header):
             conductance = values[(instance.model, instance.parameters)][0]
             resistors.append((first, second, 1.0 / conductance))
 
-    # device capacitance at the mean operating point, one switch on and one off
+    # device capacitance at the mean operating point, one switch on and one off, each device with
+    # its own junctions
     swing = lo.waveform("lo_qp", np.linspace(0.0, 2.0 * np.pi, 256, endpoint=False))
     lo_high, lo_low = float(swing.max()), float(swing.min())
     gate = 0.5 * (means["port_p"] + means["port_n"])
-    points = {
-        "pair": (roles["pair"][0], "nmos", gate, means["cs_p"], 0.0, 0.0),
-        "switch on": (roles["switch"][0], "nmos", lo_high, means["out_p"], means["cs_p"], 0.0),
-        "switch off": (roles["switch"][0], "nmos", lo_low, means["out_p"], means["cs_p"], 0.0),
-        "bleeder": (roles["bleeder"][0], "pmos", means["vbp"], means["out_p"], vdd, vdd),
-        "follower": (roles["follower"][0], "nmos", means["xifbuf.gate_p"], vdd, means["if_p"], 0.0),
-        "sink": (roles["sink"][0], "nmos", means["vbn_if"], means["if_p"], 0.0, 0.0),
+    levels = {
+        ("pair", "mean"): (gate, means["cs_p"], 0.0, 0.0),
+        ("switch", "on"): (lo_high, means["out_p"], means["cs_p"], 0.0),
+        ("switch", "off"): (lo_low, means["out_p"], means["cs_p"], 0.0),
+        ("bleeder", "mean"): (means["vbp"], means["out_p"], vdd, vdd),
+        ("follower", "mean"): (means["out_p"], vdd, means["if_p"], 0.0),
+        ("sink", "mean"): (means["vbn_if"], means["if_p"], 0.0, 0.0),
     }
+    points = {}
+    for (role, state), voltages in levels.items():
+        for instance in roles[role]:
+            points[f"{role} {state} {instance.name}"] = (instance, ROLES[role][1], *voltages)
     caps = device_capacitance(work, header, points)
-    count = {role: sum(multiplier(instance) for instance in roles[role]) for role in roles}
 
-    def drain_side(values):
-        return values["cdd"] + values["cgdol"] + values["cjd"]
-
-    def source_side(values):
-        return values["css"] + values["cgsol"] + values["cjs"]
+    def summed(role, state, part):
+        return sum(multiplier(instance) * part(caps[f"{role} {state} {instance.name}"]) for instance in roles[role])
 
     for side in ("p", "n"):
-        add(f"cs_{side}", None, count["pair"] * drain_side(caps["pair"]), "transconductor")
-        add(f"cs_{side}", None, count["switch"] * (source_side(caps["switch on"]) + source_side(caps["switch off"])),
+        add(f"cs_{side}", None, summed("pair", "mean", drain_side), "transconductor")
+        add(f"cs_{side}", None, summed("switch", "on", source_side) + summed("switch", "off", source_side),
             "switches")
-        add(f"out_{side}", None, count["switch"] * (drain_side(caps["switch on"]) + drain_side(caps["switch off"])),
+        add(f"out_{side}", None, summed("switch", "on", drain_side) + summed("switch", "off", drain_side),
             "switches")
-        add(f"out_{side}", None, count["bleeder"] * drain_side(caps["bleeder"]), "bleeder")
-        follower = caps["follower"]
+        add(f"out_{side}", None, summed("bleeder", "mean", drain_side), "bleeder")
         # PSP's cgg is the intrinsic part alone; in saturation it is nearly all to the source
-        add(f"xifbuf.gate_{side}", f"if_{side}", count["follower"] * (follower["cgg"] + follower["cgsol"]),
+        add(f"out_{side}", f"if_{side}", summed("follower", "mean", lambda values: values["cgg"] + values["cgsol"]),
             "follower gate")
-        add(f"xifbuf.gate_{side}", None, count["follower"] * follower["cgdol"], "follower gate")
-        add(f"if_{side}", None, count["follower"] * follower["cjs"] + count["sink"] * drain_side(caps["sink"]),
-            "follower and sink")
+        add(f"out_{side}", None, summed("follower", "mean", lambda values: values["cgdol"]), "follower gate")
+        add(f"if_{side}", None, summed("follower", "mean", lambda values: values["cjs"])
+            + summed("sink", "mean", drain_side), "follower and sink")
         add(f"if_{side}", None, IF_LOAD_FARADS, "IF load")
 
     found = re.search(r"^\.temp\s+(\S+)", text, re.M)
@@ -382,8 +414,7 @@ def build_network(parameters, points=POINTS, linear_groups=()):
     for side in ("p", "n"):
         elements += [
             E(f"bleeder {side}", "load", bleeder, T(held=means["vbp"]), node(f"out_{side}"), T(held=vdd)),
-            E(f"follower {side}", "follower", follower, node(f"xifbuf.gate_{side}"), T(held=vdd),
-              node(f"if_{side}")),
+            E(f"follower {side}", "follower", follower, node(f"out_{side}"), T(held=vdd), node(f"if_{side}")),
             E(f"sink {side}", "follower", sink, T(held=means["vbn_if"]), node(f"if_{side}"), T(held=0.0)),
         ]
     for first, second, ohms in parameters.resistors:

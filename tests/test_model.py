@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from cavmix import model, series
-from cavmix.devices import SimulationError
+from cavmix.devices import SimulationError, _spiceinit
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,7 +23,7 @@ def flat():
 def test_flatten_names_nets_as_the_top_level(flat):
     names = {(parent, instance.name): instance.nodes for _, parent, instance in flat}
     assert names[("cavmix_gm", "X1")] == ["vss", "rf_p", "cs_p", "vss"]
-    assert names[("cavmix_ifbuf", "XC1")] == ["xifbuf.gate_p", "out_p"]
+    assert names[("cavmix_ifbuf", "XM1")] == ["vdd", "out_p", "if_p", "vss"]
     assert names[("cavmix", "xw_cs_p_top")] == ["cs_p", "vss"]
     assert names[("cavmix_gm", "Cw13")] == ["cs_p", "rf_p"]
 
@@ -35,7 +35,41 @@ def test_roles_are_found_by_their_nets(flat):
     assert [instance.name for instance in switches] == ["X0", "X1"]
     assert sum(model.multiplier(instance) for instance in switches) == 32
     assert [instance.name for instance in model.mos_role(flat, "follower")] == ["XM1"]
-    assert model.unit_parameters(switches[0]) == "w=2u l=0.13u ng=1 m=1"
+    assert model.unit_parameters(model.mos_role(flat, "sink")[0]) == "w=400u l=1u ng=100 m=1"
+
+
+def words(instance):
+    return dict(word.split("=") for word in model.unit_parameters(instance).split())
+
+
+def test_a_turned_finger_takes_its_junctions_by_net(flat):
+    # X0 is drawn with its drain on cs_p, X1 with its drain on out_p; the role's drain is out_p
+    switches = model.mos_role(flat, "switch")
+    assert [instance.nodes for instance in switches] == [["out_p", "lo_qp", "cs_p", "vss"]] * 2
+    assert words(switches[0]) == words(switches[1]) == {
+        "w": "2u", "l": "0.13u", "ng": "1", "m": "1", "ad": "5.3e-13", "pd": "3.53e-06", "as": "3.8e-13",
+        "ps": "2.38e-06", "pre_layout": "0"}
+    pair = model.mos_role(flat, "pair")[0]
+    assert pair.nodes == ["cs_p", "rf_p", "vss", "vss"]
+
+
+def test_a_turned_finger_gives_the_same_capacitance_by_net(flat, tmp_path):
+    (tmp_path / ".spiceinit").write_text(_spiceinit())
+    header = tmp_path / "header.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 27\n")
+    drawn = {instance.name: instance for _, parent, instance in flat if parent == "cavmix_quad"}
+    turned = {instance.name: instance for instance in model.mos_role(flat, "switch")}
+
+    # a conducting switch: gate 1.1 V, out_p 0.9 V, cs_p 0.3 V
+    levels = ("nmos", 1.1, 0.9, 0.3, 0.0)
+    caps = model.device_capacitance(tmp_path, header, {
+        "X0": (turned["X0"], *levels), "X1": (turned["X1"], *levels), "X0 as drawn": (drawn["X0"], *levels)})
+    for side in (model.source_side, model.drain_side):
+        assert side(caps["X0"]) == pytest.approx(side(caps["X1"]), rel=1e-6)
+
+    # in the drawn order the out end's junction, the larger one, would land on cs_p
+    assert caps["X0 as drawn"]["cjs"] > 1.2 * caps["X0"]["cjs"]
+    assert caps["X0 as drawn"]["cjd"] < 0.8 * caps["X0"]["cjd"]
 
 
 def test_a_missing_role_fails(flat):

@@ -6,22 +6,21 @@ X31 ct rf_p vss rppd l=0.89u w=6u
 Cw13 cs_p rf_p 1.17e-14
 .ends cavmix_gm
 .subckt cavmix_quad cs_p cs_n lo_qp lo_qn out_p out_n vss
-X0 cs_p lo_qp out_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=30
-X1 out_p lo_qp cs_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2
+X0 cs_p lo_qp out_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=30 ad=3.8e-13 pd=2.38e-06 as=5.3e-13 ps=3.53e-06 pre_layout=0
+X1 out_p lo_qp cs_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 ad=5.3e-13 pd=3.53e-06 as=3.8e-13 ps=2.38e-06 pre_layout=0
 .ends cavmix_quad
 .subckt cavmix_load vdd out_p out_n vbp vss
 X0 out_p vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=312
 X19 out_p vdd cap_cmim l=24.5u w=24.5u
 .ends cavmix_load
-.subckt cavmix_ifbuf vdd vss out_p out_n if_p if_n vifb vbn_if
-XC1 gate_p out_p cap_cmim w=45e-6 l=45e-6 m=1
-XM1 vdd gate_p if_p vss sg13_lv_nmos w=80u l=0.13u ng=40 m=1
+.subckt cavmix_ifbuf vdd vss out_p out_n if_p if_n vbn_if
+XM1 vdd out_p if_p vss sg13_lv_nmos w=160u l=0.25u ng=80 m=1
 XM3 if_p vbn_if vss vss sg13_lv_nmos w=400u l=1u ng=100 m=1
 .ends cavmix_ifbuf
 .subckt cavmix vdd vss ibias rf_p rf_n lo_p lo_n if_p if_n
 xgm    rf_p rf_n cs_p cs_n ct ib_rep vgq vss                 cavmix_gm
 xquad  cs_p cs_n lo_qp lo_qn out_p out_n vss                 cavmix_quad
 xload  vdd out_p out_n vbp vss                               cavmix_load
-xifbuf vdd vss out_p out_n if_p if_n vifb vbn_if             cavmix_ifbuf
+xifbuf vdd vss out_p out_n if_p if_n vbn_if                  cavmix_ifbuf
 xw_cs_p_top    cs_p  vss cparasitic c=4f
 .ends cavmix
