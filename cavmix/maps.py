@@ -40,8 +40,7 @@ def lo_millivolts(parameters):
 def iip3_at(parameters, scale):
     """Model IIP3 and conversion gain with the LO swing scaled."""
     result, network = model.model_iip3(scaled(parameters, scale))
-    gain = 20.0 * math.log10(abs(result.fundamental[0]) * parameters.lo.match)
-    return min(model.available_iip3(result)), gain, network
+    return min(model.available_iip3(result)), model.port_gain_db(result), network
 
 
 # A small LO leaves the pair half switched, where IM3 can cancel while the gain collapses, so the

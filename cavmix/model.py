@@ -444,6 +444,12 @@ def available_iip3(result):
     return tuple(series.TONE_DBM - 10.0 * math.log10(result.ratio(side)) for side in (0, 1))
 
 
+def port_gain_db(result):
+    """Gain from the port's differential voltage to the IF, the weaker tone's, as the two-tone
+    bench reads it. The pair's gates are the port nodes, so the port swings twice one gate."""
+    return 20.0 * math.log10(min(abs(value) for value in result.fundamental) / 2.0)
+
+
 GROUPS = ("transconductor", "quad", "load", "follower")
 
 
@@ -544,7 +550,7 @@ def main():
         "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
         "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
         "iip3_error_db": abs(model - transistor["iip3_dbm"]),
-        "gain_db": 20.0 * math.log10(abs(result.fundamental[0]) * parameters.lo.match),
+        "gain_db": port_gain_db(result),
         "transistor_gain_db": transistor["gain_db"],
         "match": parameters.lo.match,
         "c_cs_ff": parameters.capacitance[0, 0] * 1e15,

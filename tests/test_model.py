@@ -158,3 +158,9 @@ def test_maps_record(tmp_path, capsys):
     (model_runs / "slow_cold_iref_80u" / "maps.json").unlink()
     assert maps.record(arguments) == 1
     assert "slow_cold_iref_80u: no maps.json" in capsys.readouterr().out
+
+
+def test_gain_is_referred_to_the_port():
+    # 2.5 V at the IF per differential port volt on the weaker tone: 5 per volt on one gate
+    result = series.Intermodulation(fundamental=(6.0 + 0.5j, 3.0 - 4.0j), third=(1e-3, 1e-3), gate_amplitude=0.0125)
+    assert model.port_gain_db(result) == pytest.approx(20.0 * math.log10(2.5))
