@@ -2,7 +2,8 @@
 taken from block runs at the corner that the sign-off gives, against the transistors' two-tone.
 
 Block runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  - drain-current sweeps of the pair, switch, bleeder, follower and sink at their drawn sizes
+  - drain-current sweeps of the pair, switch, bleeder, follower and sink at their drawn sizes, and of
+    the bleeder replica and its cascode, which set the bleeders' gate line
   - a short LO run of the whole mixer with a -45 dBm tone: the LO waveform at the quad gates,
     the bias levels, the node levels to start from, and the match from the source to the gates
   - operating points of the same devices for their capacitance, and an AC run of each kit
@@ -32,9 +33,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
 FIXTURE = ROOT / "benches" / "mixer.inc"
 
-# model nodes: the common-source nodes, the mixer outputs, which are the follower gates, and the
-# IF outputs
-NODES = ["cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n"]
+# model nodes: the common-source nodes, the mixer outputs, which are the follower gates, the IF
+# outputs, and the bleeders' gate line with the drain of its replica
+NODES = ["cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n", "vbp", "xbias.bpdrain"]
 
 # device roles, found by their nets: cell, kind, gate, and the channel ends as the model reads
 # them, drain then source
@@ -44,9 +45,12 @@ ROLES = {
     "bleeder": ("cavmix_load", "pmos", "vbp", ("out_p", "vdd")),
     "follower": ("cavmix_ifbuf", "nmos", "out_p", ("vdd", "if_p")),
     "sink": ("cavmix_ifbuf", "nmos", "vbn_if", ("if_p", "vss")),
+    "replica": ("cavmix_bias", "pmos", "vbp", ("bpdrain", "vdd")),
+    "replica cascode": ("cavmix_bias", "nmos", "ibias", ("vbp", "ncas1")),
 }
-BODY_STEPS = {"pair": (0.0,), "switch": tuple(round(0.1 * k, 1) for k in range(8)),
-              "bleeder": (0.0,), "follower": tuple(round(0.1 * k, 1) for k in range(8)), "sink": (0.0,)}
+STEPS = tuple(round(0.1 * k, 1) for k in range(8))
+BODY_STEPS = {"pair": (0.0,), "switch": STEPS, "bleeder": (0.0,), "follower": STEPS, "sink": (0.0,),
+              "replica": (0.0,), "replica cascode": STEPS}
 
 # bench load on the IF outputs, as in the fixture
 IF_LOAD_OHMS = 10e3
@@ -58,7 +62,7 @@ PROBE_FREQUENCY = 2.440e9
 LO_START, LO_LENGTH = 15e-9, 25e-9
 HARMONICS = 8
 LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n", "port_p", "port_n",
-           "vbp", "vbn_if", "vdd"]
+           "vbp", "xbias.bpdrain", "xbias.ncas1", "ibias", "vbn_if", "vdd"]
 
 TWO_TONE_EMF = 25.15e-3
 POINTS = 64
@@ -138,7 +142,7 @@ def mixer_deck(title, parameters, cells, header, body):
 
 
 def vector(net):
-    return f"v(xdut.{net})" if net not in ("port_p", "port_n", "vdd", "if_p", "if_n") else f"v({net})"
+    return f"v(xdut.{net})" if net not in ("port_p", "port_n", "vdd", "ibias", "if_p", "if_n") else f"v({net})"
 
 
 # block runs
@@ -210,7 +214,7 @@ def passive_values(work, header, passives):
     return values
 
 
-DEVICE_CAPS = ("cdd", "css", "cgg", "cgdol", "cgsol", "cjd", "cjs")
+DEVICE_CAPS = ("cdd", "css", "cgg", "cgd", "cgdol", "cgsol", "cjd", "cjs")
 
 
 def drain_side(values):
@@ -219,6 +223,15 @@ def drain_side(values):
 
 def source_side(values):
     return values["css"] + values["cgsol"] + values["cjs"]
+
+
+def gate_drain(values):
+    return values["cgd"] + values["cgdol"]
+
+
+def gate_source(values):
+    """The gate's charge to its source and body, both held."""
+    return values["cgg"] - values["cgd"] + values["cgsol"]
 
 
 def device_capacitance(work, header, points):
@@ -347,6 +360,8 @@ def collect_parameters(work, cells_path, header):
         ("bleeder", "mean"): (means["vbp"], means["out_p"], vdd, vdd),
         ("follower", "mean"): (means["out_p"], vdd, means["if_p"], 0.0),
         ("sink", "mean"): (means["vbn_if"], means["if_p"], 0.0, 0.0),
+        ("replica", "mean"): (means["vbp"], means["xbias.bpdrain"], vdd, vdd),
+        ("replica cascode", "mean"): (means["ibias"], means["vbp"], means["xbias.ncas1"], 0.0),
     }
     points = {}
     for (role, state), voltages in levels.items():
@@ -363,7 +378,10 @@ def collect_parameters(work, cells_path, header):
             "switches")
         add(f"out_{side}", None, summed("switch", "on", drain_side) + summed("switch", "off", drain_side),
             "switches")
-        add(f"out_{side}", None, summed("bleeder", "mean", drain_side), "bleeder")
+        # the bleeders' gates are a node of the model, so their gate charge splits by terminal
+        add(f"out_{side}", None, summed("bleeder", "mean", lambda values: values["cdd"] + values["cjd"]), "bleeder")
+        add(f"out_{side}", "vbp", summed("bleeder", "mean", gate_drain), "bleeder gate")
+        add("vbp", None, summed("bleeder", "mean", gate_source), "bleeder gate")
         # PSP's cgg is the intrinsic part alone; in saturation it is nearly all to the source
         add(f"out_{side}", f"if_{side}", summed("follower", "mean", lambda values: values["cgg"] + values["cgsol"]),
             "follower gate")
@@ -371,6 +389,10 @@ def collect_parameters(work, cells_path, header):
         add(f"if_{side}", None, summed("follower", "mean", lambda values: values["cjs"])
             + summed("sink", "mean", drain_side), "follower and sink")
         add(f"if_{side}", None, IF_LOAD_FARADS, "IF load")
+    add("vbp", "xbias.bpdrain", summed("replica", "mean", gate_drain), "replica")
+    add("vbp", None, summed("replica", "mean", gate_source), "replica")
+    add("xbias.bpdrain", None, summed("replica", "mean", lambda values: values["cdd"] + values["cjd"]), "replica")
+    add("vbp", None, summed("replica cascode", "mean", drain_side), "replica cascode")
 
     found = re.search(r"^\.temp\s+(\S+)", text, re.M)
     if not found:
@@ -399,6 +421,8 @@ def build_network(parameters, points=POINTS, linear_groups=()):
     pair = table_series(parameters.tables["pair"])
     switch = table_series(parameters.tables["switch"])
     bleeder = table_series(parameters.tables["bleeder"], body=vdd)
+    replica = table_series(parameters.tables["replica"], body=vdd)
+    cascode = table_series(parameters.tables["replica cascode"])
     follower = table_series(parameters.tables["follower"])
     sink = table_series(parameters.tables["sink"])
     node = lambda name: T(node=index[name])
@@ -413,15 +437,19 @@ def build_network(parameters, points=POINTS, linear_groups=()):
     ]
     for side in ("p", "n"):
         elements += [
-            E(f"bleeder {side}", "load", bleeder, T(held=means["vbp"]), node(f"out_{side}"), T(held=vdd)),
+            E(f"bleeder {side}", "load", bleeder, node("vbp"), node(f"out_{side}"), T(held=vdd)),
             E(f"follower {side}", "follower", follower, node(f"out_{side}"), T(held=vdd), node(f"if_{side}")),
             E(f"sink {side}", "follower", sink, T(held=means["vbn_if"]), node(f"if_{side}"), T(held=0.0)),
         ]
+    elements += [
+        E("replica", "load", replica, node("vbp"), node("xbias.bpdrain"), T(held=vdd)),
+        E("replica cascode", "load", cascode, T(held=means["ibias"]), node("vbp"), T(held=means["xbias.ncas1"])),
+    ]
     for first, second, ohms in parameters.resistors:
         far = node(second) if second in index else T(held=means.get(second, vdd if second == "vdd" else None))
         if far.node is None and far.held is None:
             raise SimulationError(f"no level for {second}, which a resistor on {first} reaches")
-        group = "load" if "out" in first else "follower"
+        group = "follower" if first.startswith("if") else "load"
         elements.append(E(f"resistor {first}", group, series.Resistor(ohms), T(held=0.0), node(first), far))
     elements.append(E("IF load", "follower", series.Resistor(IF_LOAD_OHMS), T(held=0.0), node("if_p"), node("if_n")))
 
@@ -499,7 +527,8 @@ def noise_budget(parameters, network, frequency=NOISE_FREQUENCY, harmonics=8):
             group = "transconductor pair"
         elif element.name.startswith("switch"):
             group = "quad"
-        elif element.name.startswith("bleeder"):
+        elif element.name.startswith(("bleeder", "replica", "resistor vbp", "resistor xbias")):
+            # the replica sets the bleeders' gate line, so its noise is theirs
             group = "bleeders"
         elif element.name.startswith("resistor out"):
             group = "RL"
@@ -553,8 +582,8 @@ def main():
         "gain_db": port_gain_db(result),
         "transistor_gain_db": transistor["gain_db"],
         "match": parameters.lo.match,
-        "c_cs_ff": parameters.capacitance[0, 0] * 1e15,
-        "c_out_ff": (parameters.capacitance[2, 2]) * 1e15,
+        "c_cs_ff": parameters.capacitance[NODES.index("cs_p"), NODES.index("cs_p")] * 1e15,
+        "c_out_ff": parameters.capacitance[NODES.index("out_p"), NODES.index("out_p")] * 1e15,
         "lo_mv": 1e3 * abs(parameters.lo.harmonics["lo_qp"][0][0] + parameters.lo.harmonics["lo_qn"][0][0]),
         "nf_dsb_db": noise_figure,
         "noise_nv": 1e9 * math.sqrt(total),

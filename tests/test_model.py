@@ -25,6 +25,7 @@ def test_flatten_names_nets_as_the_top_level(flat):
     assert names[("cavmix_gm", "X1")] == ["vss", "rf_p", "cs_p", "vss"]
     assert names[("cavmix_ifbuf", "XM1")] == ["vdd", "out_p", "if_p", "vss"]
     assert names[("cavmix", "xw_cs_p_top")] == ["cs_p", "vss"]
+    assert names[("cavmix_bias", "XR2")] == ["xbias.bpdrain", "vbp", "vss"]
     assert names[("cavmix_gm", "Cw13")] == ["cs_p", "rf_p"]
 
 
@@ -36,6 +37,8 @@ def test_roles_are_found_by_their_nets(flat):
     assert sum(model.multiplier(instance) for instance in switches) == 32
     assert [instance.name for instance in model.mos_role(flat, "follower")] == ["XM1"]
     assert model.unit_parameters(model.mos_role(flat, "sink")[0]) == "w=400u l=1u ng=100 m=1"
+    assert model.mos_role(flat, "replica")[0].nodes == ["xbias.bpdrain", "vbp", "vdd", "vdd"]
+    assert model.mos_role(flat, "replica cascode")[0].nodes == ["vbp", "ibias", "xbias.ncas1", "vss"]
 
 
 def words(instance):

@@ -17,10 +17,17 @@ X19 out_p vdd cap_cmim l=24.5u w=24.5u
 XM1 vdd out_p if_p vss sg13_lv_nmos w=160u l=0.25u ng=80 m=1
 XM3 if_p vbn_if vss vss sg13_lv_nmos w=400u l=1u ng=100 m=1
 .ends cavmix_ifbuf
+.subckt cavmix_bias vdd vss ibias ib_rep vbp vgq vbn_lo vbn_if
+XMC1 vbp ibias ncas1 vss sg13_lv_nmos w=416u l=0.5u ng=52 m=1
+XMPR bpdrain vbp vdd vdd sg13_lv_pmos w=110u l=0.5u ng=22 m=1
+XR2 bpdrain vbp vss rppd w=1e-6 l=8e-6 m=1 b=0
+XC1 vdd vbp cap_cmim w=30e-6 l=30e-6 m=1
+.ends cavmix_bias
 .subckt cavmix vdd vss ibias rf_p rf_n lo_p lo_n if_p if_n
 xgm    rf_p rf_n cs_p cs_n ct ib_rep vgq vss                 cavmix_gm
 xquad  cs_p cs_n lo_qp lo_qn out_p out_n vss                 cavmix_quad
 xload  vdd out_p out_n vbp vss                               cavmix_load
 xifbuf vdd vss out_p out_n if_p if_n vbn_if                  cavmix_ifbuf
+xbias  vdd vss ibias ib_rep vbp vgq vbn_lo vbn_if            cavmix_bias
 xw_cs_p_top    cs_p  vss cparasitic c=4f
 .ends cavmix
