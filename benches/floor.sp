@@ -26,7 +26,7 @@ xcp_p if_p vss cap_cmim w=30e-6 l=30e-6
 xcp_n if_n vss cap_cmim w=30e-6 l=30e-6
 
 .save v(port_p) v(port_n) v(if_p) v(if_n)
-.tran 1p 80n 0 1p
+.tran 1p 130n 0 1p
 
 .control
 run

@@ -6,6 +6,8 @@
 * supply_start (1 for a steady supply, 0 for a 10 ns ramp from zero).
 * dc_block is the bench's DC block on every RF and LO line; make slow_start raises it.
 .param dc_block=20p
+* rf_sign turns both RF tones over at -1; the IIP2 deck reruns each sample with it
+.param rf_sign=1
 * iref is the reference current into ibias; make maps steps it
 .param iref=100u
 
@@ -15,10 +17,10 @@ vss vss 0 0
 ibias vdd ibias pwl(0 {iref * supply_start} 10n {iref})
 
 * RF: two tones a side, 50 ohm, DC block
-vrf_p rf_src_p rf_mid_p dc 0 ac {rf_ac} sin(0 {rf_amp} {rf_low} 0 0 0)
-vrf2_p rf_mid_p 0 sin(0 {rf_high_amp} {rf_high} 0 0 0)
-vrf_n rf_src_n rf_mid_n dc 0 ac {rf_ac} 180 sin(0 {-rf_amp} {rf_low} 0 0 0)
-vrf2_n rf_mid_n 0 sin(0 {-rf_high_amp} {rf_high} 0 0 0)
+vrf_p rf_src_p rf_mid_p dc 0 ac {rf_ac} sin(0 {rf_sign * rf_amp} {rf_low} 0 0 0)
+vrf2_p rf_mid_p 0 sin(0 {rf_sign * rf_high_amp} {rf_high} 0 0 0)
+vrf_n rf_src_n rf_mid_n dc 0 ac {rf_ac} 180 sin(0 {-rf_sign * rf_amp} {rf_low} 0 0 0)
+vrf2_n rf_mid_n 0 sin(0 {-rf_sign * rf_high_amp} {rf_high} 0 0 0)
 rrf_p rf_src_p rf_blk_p 50
 rrf_n rf_src_n rf_blk_n 50
 crf_p rf_blk_p port_p {dc_block}

@@ -149,12 +149,13 @@ def lo_run(work, cells, header):
         column = vector(net)
         if column not in record:
             raise SimulationError(f"lo_run: no vector {column} in the record")
-        fitted = tones.fit_tones(record["time"], record[column], LO_START, LO_LENGTH, frequencies)
+        fitted = tones.fit_tones(record["time"], record[column], LO_START, LO_LENGTH, frequencies,
+                                 drift_order=2)
         means[net] = float(np.mean(record[column][inside]))
         harmonics[net] = [(fitted[f"h{order}"].amplitude, fitted[f"h{order}"].phase)
                           for order in range(1, HARMONICS + 1)]
     port = tones.fit_tones(record["time"], record["v(port_p)"] - record["v(port_n)"], LO_START, LO_LENGTH,
-                           frequencies)["probe"].amplitude
+                           frequencies, drift_order=2)["probe"].amplitude
     return LoRun(means, harmonics, port / (2.0 * PROBE_EMF))
 
 
@@ -224,7 +225,8 @@ def two_tone(work, cells, header):
                   "supply_start=1")
     run_in_folder(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
              ["twotone.txt"])
-    return tones.measure("twotone", tones.read_record(work / "twotone.txt"))
+    # the specification's window only: the later readings need a record to 130 ns
+    return tones.twotone_figures(tones.read_record(work / "twotone.txt"), tones.PLANS["twotone"], -25.0)
 
 
 # the network
