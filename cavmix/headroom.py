@@ -15,7 +15,12 @@ from cavmix.cells import parse_cells
 from cavmix.devices import SimulationError, bench_paths
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD_FROM, RECORD_TO = "15n", "40n"
+
+# Every figure is read early, once the LO runs, and again after the circuit has settled, and
+# the worse of the two is kept. At slow_cold the margins settle by about 90 ns
+# (runs/headroom_settling.md).
+WINDOWS = {"early": ("15n", "40n"), "settled": ("100n", "125n")}
+STOP = "125n"
 
 
 @dataclass(frozen=True)
@@ -97,22 +102,72 @@ def maximum(names):
     return names[0] if len(names) == 1 else f"max({names[0]}, {maximum(names[1:])})"
 
 
-def margin_lines(name, devices):
-    """Least abs(VDS) - VDSAT of a group; extraction may swap drain and source of a finger."""
+CURRENTS = ("pair_p", "pair_n", "bleed_p")
+
+
+def vector_lines(groups):
+    """abs(VDS) - VDSAT of every device, since extraction may swap drain and source of a
+    finger, and the summed current of the pair and a bleeder."""
+    lines = []
+    for name, devices in groups.items():
+        for index, device in enumerate(devices):
+            lines.append(f"let {name}_{index}_m = abs(@{device.path}[vds]) - @{device.path}[vdss]")
+    for name in CURRENTS:
+        total = " + ".join(f"abs(@{device.path}[ids])" for device in groups[name])
+        lines.append(f"let {name}_i = {total}")
+    return lines + ["let drop_p = v(vdd) - v(xdut.out_p)", "let drop_n = v(vdd) - v(xdut.out_n)"]
+
+
+def margin_lines(name, devices, window, span):
+    """Least margin of a group over one window."""
+    start, stop = span
     lines, parts = [], []
-    for index, device in enumerate(devices):
-        part = f"{name}_{index}"
-        lines.append(f"let {part}_m = abs(@{device.path}[vds]) - @{device.path}[vdss]")
-        lines.append(f"meas tran {part} min {part}_m from={RECORD_FROM} to={RECORD_TO}")
+    for index in range(len(devices)):
+        part = f"{name}_{index}_{window}"
+        lines.append(f"meas tran {part} min {name}_{index}_m from={start} to={stop}")
         parts.append(part)
-    lines.append(f"let {name}_min = {minimum(parts)}")
+    lines.append(f"let {name}_min_{window} = {minimum(parts)}")
     return lines
 
 
-def current_lines(name, devices):
-    total = " + ".join(f"abs(@{device.path}[ids])" for device in devices)
-    return [f"let {name}_i = {total}",
-            f"meas tran {name}_a avg {name}_i from={RECORD_FROM} to={RECORD_TO}"]
+def window_figures(groups, window, span):
+    """Deck lines that echo every figure over one window, each name ending in the window's."""
+    start, stop = span
+    lines = []
+    for name, devices in groups.items():
+        lines += margin_lines(name, devices, window, span)
+    lines += [f"meas tran {name}_a_{window} avg {name}_i from={start} to={stop}" for name in CURRENTS]
+    lines += [
+        f"meas tran cs_avg_{window} avg v(xdut.cs_p) from={start} to={stop}",
+        f"meas tran rl_drop_p_{window} avg drop_p from={start} to={stop}",
+        f"meas tran rl_drop_n_{window} avg drop_n from={start} to={stop}",
+    ]
+    peaks = []
+    for index, node in enumerate(PEAK_NODES):
+        lines.append(f"meas tran peak_{index}_{window} max v({node}) from={start} to={stop}")
+        peaks.append(f"peak_{index}_{window}")
+    bias = [f"{name}_min_{window}" for name in groups if name.startswith("bias_")]
+
+    pair = f"0.5e3 * (pair_p_a_{window} + pair_n_a_{window})"
+    figures = {
+        "cs_margin_v": f"min(pair_p_min_{window}, pair_n_min_{window})",
+        "cs_v": f"cs_avg_{window}",
+        "pair_ma": pair,
+        "pair_error_pct": f"100 * ({pair} / 2.0 - 1)",
+        "quad_margin_v": minimum([f"quad_{index}_min_{window}" for index in range(1, 5)]),
+        "rl_drop_v": f"max(rl_drop_p_{window}, rl_drop_n_{window})",
+        "bleeder_margin_v": f"min(bleed_p_min_{window}, bleed_n_min_{window})",
+        "bleeder_ma": f"bleed_p_a_{window} * 1e3",
+        "sink_margin_v": f"min(sink_p_min_{window}, sink_n_min_{window})",
+        "lo_tail_margin_v": f"tail_min_{window}",
+        "bias_margin_v": minimum(bias),
+        "lo_peak_v": maximum(peaks),
+    }
+    figures.update({f"{name}_v": f"{name}_min_{window}" for name in groups if name.startswith("bias_")})
+    for figure, expression in figures.items():
+        lines += [f"let {figure}_{window} = {expression}",
+                  f'echo "{figure}_{window} = $&{figure}_{window}"']
+    return lines
 
 
 def deck(header, cells, groups):
@@ -120,7 +175,7 @@ def deck(header, cells, groups):
     for devices in groups.values():
         for device in devices:
             saves += [f"@{device.path}[vds]", f"@{device.path}[vdss]"]
-    for name in ("pair_p", "pair_n", "bleed_p"):
+    for name in CURRENTS:
         saves += [f"@{device.path}[ids]" for device in groups[name]]
     nodes = ["v(vdd)", "v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.cs_p)"] + [f"v({node})" for node in PEAK_NODES]
 
@@ -135,44 +190,56 @@ def deck(header, cells, groups):
         ".save " + " ".join(sorted(set(nodes))),
     ]
     lines += [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
-    lines += [".tran 1p 40n 0 1p", "", ".control", "run"]
-
-    for name, devices in groups.items():
-        lines += margin_lines(name, devices)
-    lines += current_lines("pair_p", groups["pair_p"]) + current_lines("pair_n", groups["pair_n"])
-    lines += current_lines("bleed_p", groups["bleed_p"])
-    lines += [
-        f"meas tran cs_avg avg v(xdut.cs_p) from={RECORD_FROM} to={RECORD_TO}",
-        "let drop_p = v(vdd) - v(xdut.out_p)",
-        "let drop_n = v(vdd) - v(xdut.out_n)",
-        f"meas tran rl_drop_p avg drop_p from={RECORD_FROM} to={RECORD_TO}",
-        f"meas tran rl_drop_n avg drop_n from={RECORD_FROM} to={RECORD_TO}",
-    ]
-    peaks = []
-    for index, node in enumerate(PEAK_NODES):
-        lines.append(f"meas tran peak_{index} max v({node}) from={RECORD_FROM} to={RECORD_TO}")
-        peaks.append(f"peak_{index}")
-    bias = [f"{name}_min" for name in groups if name.startswith("bias_")]
-
-    figures = {
-        "cs_margin_v": "min(pair_p_min, pair_n_min)",
-        "cs_v": "cs_avg",
-        "pair_ma": "0.5e3 * (pair_p_a + pair_n_a)",
-        "pair_error_pct": "100 * (0.5e3 * (pair_p_a + pair_n_a) / 2.0 - 1)",
-        "quad_margin_v": minimum(["quad_1_min", "quad_2_min", "quad_3_min", "quad_4_min"]),
-        "rl_drop_v": "max(rl_drop_p, rl_drop_n)",
-        "bleeder_margin_v": "min(bleed_p_min, bleed_n_min)",
-        "bleeder_ma": "bleed_p_a * 1e3",
-        "sink_margin_v": "min(sink_p_min, sink_n_min)",
-        "lo_tail_margin_v": "tail_min",
-        "bias_margin_v": minimum(bias),
-        "lo_peak_v": maximum(peaks),
-    }
-    figures.update({f"{name}_v": name for name in bias})
-    for figure, expression in figures.items():
-        lines += [f"let {figure} = {expression}", f'echo "{figure} = $&{figure}"']
+    lines += [f".tran 1p {STOP} 0 1p", "", ".control", "run"] + vector_lines(groups)
+    for window, span in WINDOWS.items():
+        lines += window_figures(groups, window, span)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# Margins and the LO peak keep their worse window. The pair current keeps the window with the
+# larger error, and its mA reading goes with it; the other levels have no worse side and are
+# read settled.
+LOWER_IS_WORSE = ("_margin_v",)
+SETTLED_LEVELS = ("cs_v", "rl_drop_v", "bleeder_ma")
+
+
+def worse(readings):
+    """The printed figures from each window's readings, {window: {figure: value}}."""
+    early, settled = (readings[window] for window in WINDOWS)
+    if "pair_error_pct" not in early or "pair_error_pct" not in settled:
+        raise SimulationError("the deck printed no figures for one of its windows")
+    if set(early) != set(settled):
+        raise SimulationError(f"the windows read different figures: {sorted(set(early) ^ set(settled))}")
+    chosen = {}
+    for figure in early:
+        if figure.endswith(LOWER_IS_WORSE) or figure.startswith("bias_"):
+            chosen[figure] = min(early[figure], settled[figure])
+        elif figure == "lo_peak_v":
+            chosen[figure] = max(early[figure], settled[figure])
+        elif figure in SETTLED_LEVELS:
+            chosen[figure] = settled[figure]
+    pair = early if abs(early["pair_error_pct"]) > abs(settled["pair_error_pct"]) else settled
+    chosen["pair_error_pct"] = pair["pair_error_pct"]
+    chosen["pair_ma"] = pair["pair_ma"]
+    missing = set(early) - set(chosen)
+    if missing:
+        raise SimulationError(f"no rule picks the worse window of {sorted(missing)}")
+    return {figure: chosen[figure] for figure in early}
+
+
+def read_windows(text):
+    """{window: {figure: value}} from the deck's echoed lines."""
+    readings = {window: {} for window in WINDOWS}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        figure, _, window = name.rpartition("_")
+        if window not in readings:
+            continue
+        try:
+            readings[window][figure] = float(value)
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {value}") from None
+    return readings
 
 
 def main():
@@ -191,13 +258,21 @@ def main():
         return 1
     log = done.stdout + done.stderr
     (work / "headroom.log").write_text(log)
-    figures = re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or re.search(r"\berror\b|failed", log, re.I) or not figures:
+    if done.returncode != 0 or re.search(r"\berror\b|failed", log, re.I):
         print(f"headroom: ngspice failed (exit {done.returncode}), see {work / 'headroom.log'}",
               file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
+    try:
+        readings = read_windows(done.stdout)
+        figures = worse(readings)
+    except SimulationError as error:
+        print(f"headroom: {error}, see {work / 'headroom.log'}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for window, values in readings.items():
+        for name, value in values.items():
+            print(f"{name}_{window} = {value:.6g}")
     return 0
 
 
