@@ -8,7 +8,7 @@ Block runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     the bias levels, the node levels to start from, and the match from the source to the gates
   - operating points of the same devices for their capacitance, and an AC run of each kit
     resistor and capacitor that touches a node of the model
-  - the two-tone run, for the transistor IIP3
+  - the two-tone run to 130 ns, for the transistors' settled IIP3
 """
 
 import os
@@ -17,6 +17,7 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
+import dataclasses
 import math
 import re
 import sys
@@ -262,16 +263,21 @@ def device_capacitance(work, header, points):
     return values
 
 
-def two_tone(work, cells, header):
-    body = [".save v(port_p) v(port_n) v(if_p) v(if_n)", ".tran 1p 80n 0 1p", ".control", "run",
+# the transistors' settled figures: the two-tone bench's stimulus and its record over 30 to 130 ns,
+# two cycles of the 20 MHz product, with a constant for the drift
+SETTLED = dataclasses.replace(tones.PLANS["twotone"], length=tones.SETTLED_LENGTH)
+
+
+def two_tone(work, cells, header, plan=SETTLED):
+    stop = (plan.start + plan.length) * 1e9
+    body = [".save v(port_p) v(port_n) v(if_p) v(if_n)", f".tran 1p {stop:g}n 0 1p", ".control", "run",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             "wrdata twotone.txt v(port_p) v(port_n) v(if_p) v(if_n)", ".endc"]
     parameters = ("rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.46g lo_amp=0.4472 rf_ac=0 "
                   "supply_start=1")
     run_in_folder(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
              ["twotone.txt"])
-    # the specification's window only: the later readings need a record to 130 ns
-    return tones.twotone_figures(tones.read_record(work / "twotone.txt"), tones.PLANS["twotone"], -25.0)
+    return tones.twotone_figures(tones.read_record(work / "twotone.txt"), plan, series.TONE_DBM)
 
 
 # the network

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cavmix import model, series
+from cavmix import model, series, tones
 from cavmix.devices import SimulationError, _spiceinit
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -167,3 +167,8 @@ def test_gain_is_referred_to_the_port():
     # 2.5 V at the IF per differential port volt on the weaker tone: 5 per volt on one gate
     result = series.Intermodulation(fundamental=(6.0 + 0.5j, 3.0 - 4.0j), third=(1e-3, 1e-3), gate_amplitude=0.0125)
     assert model.port_gain_db(result) == pytest.approx(20.0 * math.log10(2.5))
+
+
+def test_transistor_figure_is_the_settled_reading():
+    assert (model.SETTLED.start, model.SETTLED.length, model.SETTLED.drift_order) == (30e-9, 100e-9, 0)
+    assert model.SETTLED.output == tones.PLANS["twotone"].output
