@@ -170,12 +170,14 @@ maps: netlist layout
 		build/signoff/maps build/signoff/maps_twotone) || status=1; \
 	cat runs/model_maps.md; exit $$status
 
-# the model bench at the locked corners, with its noise budget; the notes above the last run in
-# runs/model.md are kept
+# the model bench at the five locked corners, with its noise budget; the notes above the last run
+# in runs/model.md are kept
+MODEL_CORNERS := $(LOCKED),fast_cold_low
 model: netlist layout
-	signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 --out build/signoff/model \
+	signoff sim signoff/cavmix.toml model --corner $(MODEL_CORNERS) -j 2 --out build/signoff/model \
 		> build/model.txt 2>&1; status=$$?; \
-	$(call keep_record,model,$(PYTHON) tools/records.py model --status $$status build/model.txt) || status=1; \
+	$(call keep_record,model,$(PYTHON) tools/records.py model --corners $(MODEL_CORNERS) --status $$status \
+		build/model.txt) || status=1; \
 	cat runs/model.md; exit $$status
 
 # the model bench on a copy of the project with the planted quad fault, to show how far the model

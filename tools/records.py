@@ -164,7 +164,7 @@ def model(arguments):
     missing = [corner for corner in corners if corner not in figures]
     lines = [
         f"make {arguments.target}, {today()}, exit {arguments.status}. The model bench at each locked corner: the "
-        "model's IIP3 and gain against the two-tone run of the same netlist, and the model's noise "
+        "model's IIP3 and gain against the settled two-tone run (30 to 130 ns) of the same netlist, and the model's noise "
         "estimate at 40 MHz.",
         "",
         "| Corner | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Error (dB) | Model gain (dB) | "
