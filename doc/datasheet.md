@@ -102,33 +102,47 @@ the specification's window (see Compression below).
 ## The model
 
 The model predicts the two-tone IIP3 from the mixer's own node equations. It solves both
-common-source nodes, both outputs, the follower gates and the IF outputs over one LO period, with
-every device's current taken in V_GS, V_DS and V_SB, and expands the periodic steady state to third
-order in the RF gate voltage (cavmix.series, PeriodicNetwork). The IM3 of the transconductor, the
-switching pair with its common-source capacitance C_cs, the output network and the followers
-therefore add with their phases, and the LO waveform of each quad gate is taken to its eighth
-harmonic, because the LO buffer's third harmonic and its common mode at twice the LO set the lower
-IM3 product. Every parameter comes from block runs at the corner: device sweeps at the drawn sizes,
-a short LO run of the whole mixer, operating-point capacitances and the kit's resistors and
-capacitors. The model bench runs in the sign-off at every corner beside the two-tone run of the
-same netlist.
+common-source nodes, both outputs, which are also the follower gates, both IF outputs, and the
+bleeders' gate line vbp with the drain of its replica in the bias block, over one LO period. Every
+device's current is taken in V_GS, V_DS and V_SB, and the periodic steady state is expanded to
+third order in the RF gate voltage (cavmix.series, PeriodicNetwork). The IM3 of the
+transconductor, the switching pair with its common-source capacitance C_cs, the output network
+and the followers therefore add with their phases, and the LO waveform of each quad gate is taken
+to its eighth harmonic, because the LO buffer's third harmonic and its common mode at twice the LO
+set the lower IM3 product. Every parameter comes from block runs at the corner: device sweeps at
+the drawn sizes, a short LO run of the whole mixer, operating-point capacitances with each
+device's junctions on the nets that they touch, and the kit's resistors and capacitors.
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | Limit | Source | Run |
-|---|---|---|---|---|---|---|---|
-| Model IIP3 (dBm) | +5.29 | +3.52 | +4.26 | +5.42 | | model | make model, 2026-12-25 |
-| Transistor IIP3 (dBm) | +5.62 | +3.78 | +4.46 | +5.24 | at least +2 | extracted core | make model, 2026-12-25 |
-| Model IIP3 error (dB) | 0.33 | 0.26 | 0.20 | 0.19 | at most 2 | model against extracted core | make model, 2026-12-25 |
-| Model gain (dB) | 8.71 | 9.75 | 6.26 | 10.61 | | model | make model, 2026-12-25 |
-| C_cs (fF) | 230 | 234 | 233 | 229 | | block runs of the extracted core | make model, 2026-12-25 |
-| IIP3 of the transconductor alone (dBm) | +8.97 | +7.80 | +8.94 | +8.63 | | model | make model, 2026-12-25 |
-| IIP3 of the quad alone (dBm) | +7.15 | +5.21 | +8.02 | +5.95 | | model | make model, 2026-12-25 |
-| IIP3 of the load alone (dBm) | +8.21 | +6.56 | +7.12 | +7.60 | | model | make model, 2026-12-25 |
-| IIP3 of the followers alone (dBm) | +18.86 | +16.94 | +20.97 | +17.08 | | model | make model, 2026-12-25 |
+The model bench runs in the sign-off at every corner beside a two-tone run of the same netlist.
+That run takes the two-tone bench's stimulus to 130 ns and is read over 30 to 130 ns, two cycles
+of the 20 MHz product, with a constant for the drift, so the transistor figure below is the
+settled IIP3 and not the specification's 30 to 80 ns window.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Model IIP3 (dBm) | +4.82 | +3.03 | +3.86 | +4.81 | +2.85 | | model | make model, 2026-12-25 |
+| Transistor IIP3, settled (dBm) | +4.73 | +2.87 | +4.05 | +4.56 | +2.62 | | extracted core | make model, 2026-12-25 |
+| Model IIP3 error (dB) | 0.09 | 0.16 | 0.19 | 0.26 | 0.23 | at most 2 | model against extracted core | make model, 2026-12-25 |
+| Model gain (dB) | 8.73 | 9.34 | 6.65 | 10.29 | 9.57 | | model | make model, 2026-12-25 |
+| Transistor gain, settled (dB) | 8.75 | 9.35 | 6.65 | 10.32 | 9.58 | | extracted core | make model, 2026-12-25 |
+| C_cs (fF) | 215 | 218 | 216 | 215 | 216 | | block runs of the extracted core | make model, 2026-12-25 |
+| IIP3 of the transconductor alone (dBm) | +9.15 | +8.05 | +8.98 | +8.99 | +7.96 | | model | make model, 2026-12-25 |
+| IIP3 of the quad alone (dBm) | +7.56 | +5.64 | +8.29 | +6.39 | +5.76 | | model | make model, 2026-12-25 |
+| IIP3 of the load alone (dBm) | +7.92 | +6.22 | +6.90 | +7.35 | +6.55 | | model | make model, 2026-12-25 |
+| IIP3 of the followers alone (dBm) | +19.79 | +16.89 | +20.52 | +19.22 | +17.83 | | model | make model, 2026-12-25 |
 
 A block alone means the model with every other block made linear. The quad and the load, that is
 the switches with their moving drains, limit the IIP3, and the transconductor comes close behind.
 The followers add little. The sizing analysis, which holds the drains still and drives the quad
 with a pure cosine, reads about 5 dB high (doc/failures.md).
+
+The common mode of the outputs matters to the IIP3 although the output is differential. The
+transconductor's second-order current appears at the outputs as a common mode at the tone
+spacing (about 2.3 mV at 20 MHz at slow_cold), and each single-ended device mixes it with the
+differential fundamental into both IM3 products. The bleeders' gate-drain overlap (about 0.6 pF a
+side) carries that common mode onto vbp, and the bleeders feed it back, so the model solves vbp
+with the replica that drives it. With vbp held, the model read the settled IIP3 0.7 to 0.9 dB
+high (doc/failures.md).
 
 ## Gain and IIP3 against LO power
 
@@ -184,20 +198,20 @@ and fast_cold. The port is slightly capacitive, so S11 worsens slowly with frequ
 
 ## Noise
 
-![Output noise budget at 40 MHz from the model at the four corners](plots/noise.png)
+![Output noise budget at 40 MHz from the model at the five locked corners](plots/noise.png)
 
 ngspice has no periodic noise analysis, so both figures here are estimates. The noise bench
 (cavmix/noise.py, runs/noise.md) runs .noise at 16 frozen phases of the LO, with the quad gates
 held through the LO buffer's own 270 ohm, and divides the phase-averaged output noise by the
 source noise converted from the signal and image bands. The model (runs/model.md) folds each
 device's white noise, modulated over the LO period by its own conductance, from the first eight LO
-harmonics. They agree within 0.2 dB.
+harmonics. They agree within 0.25 dB, and at fast_cold_low they give 11.58 and 11.42 dB.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| DSB NF at 40 MHz, .noise estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | extracted core | noise bench, 2026-12-25 |
-| DSB NF at 40 MHz, model estimate (dB) | 12.72 | 11.67 | 14.58 | 11.30 | model | make model, 2026-12-25 |
-| Output noise at 40 MHz, model (nV/rtHz) | 10.65 | 10.64 | 9.94 | 11.26 | model | make model, 2026-12-25 |
+| DSB NF at 40 MHz, .noise estimate (dB) | 12.75 | 11.78 | 14.46 | 11.42 | extracted core | noise bench, 2026-12-25 |
+| DSB NF at 40 MHz, model estimate (dB) | 12.59 | 11.54 | 14.43 | 11.17 | model | make model, 2026-12-25 |
+| Output noise at 40 MHz, model (nV/rtHz) | 10.85 | 10.83 | 10.02 | 11.57 | model | make model, 2026-12-25 |
 
 The PMOS bleeders give about 40 % of the output noise and the transconductor pair about 27 %.
 The bleeders' gm is what lets the loads drop only 0.3 V while the pair runs 2 mA, and a quieter

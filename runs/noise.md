@@ -87,3 +87,23 @@ in the differential output. With mismatch it would not cancel exactly, and the b
 - A scratch variant that held the mixer outputs at their period average through inductors gave
   the same figure within 0.01 dB at typical, so the outputs' bias at the frozen phases is sound:
   each output takes the current of one transconductor side at every phase.
+
+## With the DC-coupled IF followers
+
+Run: `signoff sim signoff/cavmix.toml noise --corner typical,slow_cold,slow_hot,fast_cold,fast_cold_low
+-j 2 --out build/signoff/b_noise`, on 2026-12-25, exit 0, after the followers' coupling capacitors
+and gate bias resistors were removed. The tables above are from the AC-coupled followers. The IF
+buffer group now holds the followers and their sinks alone, and it gives 1.8 to 4.2 % of the
+output noise where the old follower block gave 3.4 to 6.8 %.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low |
+|---|---|---|---|---|---|
+| DSB NF at 40 MHz (dB, estimate) | 12.75 | 11.78 | 14.46 | 11.42 | 11.58 |
+| DSB NF at 20 MHz (dB, estimate) | 13.18 | 12.21 | 14.90 | 11.83 | 11.97 |
+| DSB NF at 80 MHz (dB, estimate) | 12.58 | 11.62 | 14.29 | 11.27 | 11.44 |
+| Total output noise at 40 MHz (nV/rtHz, differential) | 12.20 | 12.21 | 11.26 | 13.04 | 12.29 |
+| Share of the PMOS bleeders (%) | 46.8 | 48.3 | 45.5 | 48.2 | 49.0 |
+| Share of the transconductor pair and replica (%) | 30.2 | 29.2 | 30.2 | 29.2 | 28.4 |
+| Share of the IF buffer (%) | 2.7 | 2.2 | 4.2 | 1.8 | 2.1 |
+
+The stretch limit of 12 dB is still missed at typical and slow_hot.
