@@ -200,14 +200,39 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
      - The analysis holds the quad's drains; +10.3 dBm predicted against +1.18 dBm.
      - The model solves the mixer's node equations over the LO period (cavmix.series,
        PeriodicNetwork): both common-source nodes with C_cs, the outputs with RL, bleeders and
-       their capacitors, the follower gates and the IF load, each device read in V_GS, V_DS and
-       V_SB from its sweep at the corner. Scratch runs found a second cause that the finding did
+       their capacitors and the follower gates on them, and the IF load, each device read in
+       V_GS, V_DS and V_SB from its sweep at the corner. Scratch runs found a second cause that the finding did
        not name: the LO buffer's third harmonic (-24 dBc) and its common mode at twice the LO set
        the lower IM3 product, so the model takes each gate's LO waveform to its eighth harmonic
        from the LO run.
-     - Row ``model_iip3`` at every corner (model bench): the model reads +5.29 / +3.52 / +4.26 /
-       +5.42 dBm against +5.62 / +3.78 / +4.46 / +5.24 dBm, within 0.33 dB. Tests in
+     - Row ``model_iip3`` at every corner (model bench), now against the settled figure (RV-3).
+       Tests in
        ``test_series.py``: with the drains held it equals the pair series, square-law devices
        give the hand-derived IM3, and the zero-frequency limit equals the network without
        capacitance.
-
+   * - RV-3
+     - high
+     - The model row agreed with two-tone figures that read 0.5 to 1.2 dB high. Against the
+       settled IIP3 the model read 0.7 to 0.9 dB high (typical, slow_cold, fast_cold_low), with
+       both IM3 products 1.7 to 2.5 dB low and the fundamentals right.
+     - The model bench runs the two-tone stimulus to 130 ns and compares with the reading over
+       30 to 130 ns with a constant drift term. Scratch runs with vbp held showed what the model
+       left out: the bleeders' gate line, which the outputs' common mode moves through the
+       bleeders' gate-drain overlap. The model solves vbp with the replica that drives it
+       (doc/failures.md). Its gain is now referred to the port as the bench's is.
+     - Row ``model_iip3`` at every corner: +4.82 / +3.03 / +3.86 / +4.81 / +2.85 dBm against
+       +4.73 / +2.87 / +4.05 / +4.56 / +2.62 dBm (typical, slow_cold, slow_hot, fast_cold,
+       fast_cold_low), within 0.26 dB (runs/model.md). ``test_transistor_figure_is_the_settled_reading``
+       in ``test_model.py``.
+   * - RV-7
+     - low
+     - The model took each device's junction areas in Magic's drain and source order, not by
+       net: C_cs read about 14 fF high and the outputs about 8 fF low.
+     - Each device of a role is turned so that its drain is the role's drain net, and its ad, as,
+       pd and ps go with the ends that they belong to. Each device's capacitance is read on its
+       own. At typical C_cs reads 215.4 fF by net against 230.4 fF in the drawn order, the
+       outputs 8.9 fF more, and the model IIP3 moves by 0.04 dB.
+     - ``test_a_turned_finger_takes_its_junctions_by_net`` and
+       ``test_a_turned_finger_gives_the_same_capacitance_by_net`` in ``test_model.py``: a finger
+       drawn with its drain on cs_p and one with its drain on out_p give the same capacitance on
+       each net, and the first taken in its drawn order would put the larger junction on cs_p.

@@ -23,12 +23,12 @@ the model, and `make datasheet` draws its plots.
 ```
                 vdd ──────────────┬──────────────────────────────┐
                         RL ‖ PMOS bleeder (cavmix_load)          │
-                         out_p          out_n ──C── cavmix_ifbuf ─┴─ if_p, if_n
+                         out_p          out_n ───── cavmix_ifbuf ─┴─ if_p, if_n
                            │   cavmix_quad  │                  (source followers)
   rf_p ─┬─50─┐ ct   cs_p ──┤                ├── cs_n
   rf_n ─┴─50─┘ │    M1 (rf_p)      M2 (rf_n)     cavmix_gm
         replica stack      lo_qp, lo_qn ──C── cavmix_lobuf ── lo_p, lo_n
-  ibias ── cavmix_bias: mirrors and replica legs (ib_rep, vbp, vgq, vifb, vbn_lo, vbn_if)
+  ibias ── cavmix_bias: mirrors and replica legs (ib_rep, vbp, vgq, vbn_lo, vbn_if)
 ```
 
 ## Ports
@@ -88,7 +88,7 @@ Recorded runs outside CI, each in runs/ with its date:
 | `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm, four corners |
 | `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz at the four corners |
 | `make area` (runs/area.md) | the bounding boxes of the drawn blocks |
-| `make model` (runs/model.md) | the model bench at the four corners: model and transistor IIP3, the IIP3 of each block alone, and the model's noise budget |
+| `make model` (runs/model.md) | the model bench at the five locked corners: model and settled transistor IIP3, the IIP3 of each block alone, and the model's noise budget |
 | `make maps` (runs/model_maps.md) | the model's IIP3 against the LO amplitude, with the optimum that C_cs sets, and against the pair bias, with the two-tone run at three reference currents |
 | runs/noise.md | the noise bench's method and its budget by contributor at the four corners |
 | runs/faults.md | the planted quad fault (gates drawn at 0.26 um): the gain it costs at each corner and the C_cs it adds |
@@ -117,7 +117,7 @@ netlists that the sign-off simulates. Other targets: `make crossings`, `make com
 `make drift` and `make slow_start` (above), `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
 `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
 and `make lo_sweep` runs the LO buffer and the two-tone bench at seven LO source levels and
-the four corners into runs/lo_sweep.md. `make model` runs the model bench at the four corners into runs/model.md, and `make maps` the model's IIP3 maps, with two-tone runs beside them, into runs/model_maps.md (about 25 minutes). `make datasheet` draws the plots of doc/datasheet.md
+the four corners into runs/lo_sweep.md. `make model` runs the model bench at the five locked corners into runs/model.md, and `make maps` the model's IIP3 maps, with two-tone runs beside them, into runs/model_maps.md (about 25 minutes). `make datasheet` draws the plots of doc/datasheet.md
 into doc/plots from the records in runs/ alone, and runs no simulation.
 
 ## Layout of the repository

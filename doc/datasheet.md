@@ -139,7 +139,7 @@ with a pure cosine, reads about 5 dB high (doc/failures.md).
 The common mode of the outputs matters to the IIP3 although the output is differential. The
 transconductor's second-order current appears at the outputs as a common mode at the tone
 spacing (about 2.3 mV at 20 MHz at slow_cold), and each single-ended device mixes it with the
-differential fundamental into both IM3 products. The bleeders' gate-drain overlap (about 0.6 pF a
+differential fundamental into both IM3 products. The bleeders' gate-drain overlap (about 0.45 pF a
 side) carries that common mode onto vbp, and the bleeders feed it back, so the model solves vbp
 with the replica that drives it. With vbp held, the model read the settled IIP3 0.7 to 0.9 dB
 high (doc/failures.md).

@@ -222,6 +222,22 @@ kept). The model therefore reads each device from its own sweep at the corner, o
 V_DS and V_SB, through weighted local polynomials (cavmix.devices.TerminalTable). The sizing keeps
 its single expression, whose drain is held.
 
+## The model held the bleeders' gate line
+
+Against the settled two-tone IIP3 (30 to 130 ns, constant drift), the model with vbp held at its
+LO-run level read 0.7 to 0.9 dB high: +5.41 against +4.73 dBm at typical, +3.66 against +2.87 dBm
+at slow_cold and +3.50 against +2.62 dBm at fast_cold_low. Its fundamentals were within 0.03 dB
+of the transistors' at both tones, but both IM3 products were 1.7 to 2.5 dB low. Scratch two-tone
+runs at slow_cold on copies with ideal inductors (not kept) found the cause. Holding the quad
+gates below the LO moved the IM3 by under 0.2 dB. Holding vbp below the LO raised the outputs'
+common mode at 20 MHz from 2.37 to 3.12 mV, which is what the model gave (3.13 mV), and brought
+both products within 1.2 dB of the model. The bleeders' gate-drain overlap, about 0.45 pF a side,
+carries the outputs' common mode onto vbp, whose impedance the replica MPR sets, and the bleeders
+feed it back. The common mode matters because each single-ended device mixes it with the
+differential fundamental into both IM3 products. The model now solves vbp and the replica's drain,
+with MPR and its cascode MC1 read from their own sweeps and R2 from the kit, and reads within
+0.26 dB of the settled figure at every locked corner (runs/model.md).
+
 ## Noise figure over the stretch limit at typical and slow_hot
 
 The .noise estimate gives a DSB noise figure of 12.8 dB at typical and 14.6 dB at slow_hot
