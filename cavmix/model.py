@@ -108,7 +108,7 @@ def mos_role(flat, role):
     return found
 
 
-JUNCTION_PAIRS = (("ad", "as"), ("pd", "ps"))
+TURNED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def oriented(instance, drain):
@@ -118,10 +118,7 @@ def oriented(instance, drain):
         return instance
     if local(instance.nodes[2]) != drain:
         raise SimulationError(f"{instance.name} has no channel end on {drain}")
-    turned = {}
-    for first, second in JUNCTION_PAIRS:
-        turned[first], turned[second] = second, first
-    parameters = re.sub(r"\b(ad|as|pd|ps)=", lambda found: f"{turned[found[1]]}=", instance.parameters)
+    parameters = re.sub(r"\b(ad|as|pd|ps)=", lambda found: f"{TURNED[found[1]]}=", instance.parameters)
     nodes = [instance.nodes[2], instance.nodes[1], instance.nodes[0], *instance.nodes[3:]]
     return Instance(instance.name, nodes, instance.model, parameters)
 
