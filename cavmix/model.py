@@ -2,12 +2,13 @@
 taken from block runs at the corner that the sign-off gives, against the transistors' two-tone.
 
 Block runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  - drain-current sweeps of the pair, switch, bleeder, follower and sink at their drawn sizes
+  - drain-current sweeps of the pair, switch, bleeder, follower and sink at their drawn sizes, and of
+    the bleeder replica, the cascode of its sink and its fixed source, which set the bleeders' gate line
   - a short LO run of the whole mixer with a -45 dBm tone: the LO waveform at the quad gates,
     the bias levels, the node levels to start from, and the match from the source to the gates
   - operating points of the same devices for their capacitance, and an AC run of each kit
     resistor and capacitor that touches a node of the model
-  - the two-tone run, for the transistor IIP3
+  - the two-tone run to 130 ns, for the transistors' settled IIP3
 """
 
 import os
@@ -16,6 +17,7 @@ import os
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
+import dataclasses
 import math
 import re
 import sys
@@ -32,19 +34,25 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cavmix.spice"
 FIXTURE = ROOT / "benches" / "mixer.inc"
 
-# model nodes: the common-source nodes, the mixer outputs, the follower gates and the IF outputs
-NODES = ["cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n", "if_p", "if_n"]
+# model nodes: the common-source nodes, the mixer outputs, which are the follower gates, the IF
+# outputs, and the bleeders' gate line with the drain of its replica
+NODES = ["cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n", "vbp", "xbias.bpdrain"]
 
-# device roles, found by their nets: cell, kind, gate, the two channel ends
+# device roles, found by their nets: cell, kind, gate, and the channel ends as the model reads
+# them, drain then source
 ROLES = {
-    "pair": ("cavmix_gm", "nmos", "rf_p", {"cs_p", "vss"}),
-    "switch": ("cavmix_quad", "nmos", "lo_qp", {"cs_p", "out_p"}),
-    "bleeder": ("cavmix_load", "pmos", "vbp", {"out_p", "vdd"}),
-    "follower": ("cavmix_ifbuf", "nmos", "gate_p", {"vdd", "if_p"}),
-    "sink": ("cavmix_ifbuf", "nmos", "vbn_if", {"if_p", "vss"}),
+    "pair": ("cavmix_gm", "nmos", "rf_p", ("cs_p", "vss")),
+    "switch": ("cavmix_quad", "nmos", "lo_qp", ("out_p", "cs_p")),
+    "bleeder": ("cavmix_load", "pmos", "vbp", ("out_p", "vdd")),
+    "follower": ("cavmix_ifbuf", "nmos", "out_p", ("vdd", "if_p")),
+    "sink": ("cavmix_ifbuf", "nmos", "vbn_if", ("if_p", "vss")),
+    "replica": ("cavmix_bias", "pmos", "vbp", ("bpdrain", "vdd")),
+    "replica cascode": ("cavmix_bias", "nmos", "vgq", ("vbp", "bmid")),
+    "replica source": ("cavmix_bias", "pmos", "pfix", ("vbp", "vdd")),
 }
-BODY_STEPS = {"pair": (0.0,), "switch": tuple(round(0.1 * k, 1) for k in range(8)),
-              "bleeder": (0.0,), "follower": tuple(round(0.1 * k, 1) for k in range(8)), "sink": (0.0,)}
+STEPS = tuple(round(0.1 * k, 1) for k in range(8))
+BODY_STEPS = {"pair": (0.0,), "switch": STEPS, "bleeder": (0.0,), "follower": STEPS, "sink": (0.0,),
+              "replica": (0.0,), "replica cascode": STEPS, "replica source": (0.0,)}
 
 # bench load on the IF outputs, as in the fixture
 IF_LOAD_OHMS = 10e3
@@ -55,8 +63,8 @@ PROBE_EMF = 2.515e-3
 PROBE_FREQUENCY = 2.440e9
 LO_START, LO_LENGTH = 15e-9, 25e-9
 HARMONICS = 8
-LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "xifbuf.gate_p", "xifbuf.gate_n",
-           "if_p", "if_n", "port_p", "port_n", "vbp", "vifb", "vbn_if", "vdd"]
+LO_NETS = ["lo_qp", "lo_qn", "cs_p", "cs_n", "out_p", "out_n", "if_p", "if_n", "port_p", "port_n",
+           "vbp", "xbias.bpdrain", "xbias.bmid", "vgq", "xbias.pfix", "vbn_if", "vdd"]
 
 TWO_TONE_EMF = 25.15e-3
 POINTS = 64
@@ -81,7 +89,12 @@ def flatten(cells):
     return flat
 
 
+def local(net):
+    return net.split(".")[-1]
+
+
 def mos_role(flat, role):
+    """The devices of a role, each turned so that its drain is the role's drain net."""
     cell, kind, gate, ends = ROLES[role]
     model = f"sg13_lv_{kind}"
     found = []
@@ -89,12 +102,26 @@ def mos_role(flat, role):
         if parent != cell or instance.model != model or len(instance.nodes) != 4:
             continue
         drain, device_gate, source, _ = instance.nodes
-        local = {net.split(".")[-1] for net in (drain, source)}
-        if device_gate.split(".")[-1] == gate and local == ends:
-            found.append(instance)
+        if local(device_gate) == gate and {local(drain), local(source)} == set(ends):
+            found.append(oriented(instance, ends[0]))
     if not found:
         raise SimulationError(f"no {kind} in {cell} with its gate on {gate} between {sorted(ends)}")
     return found
+
+
+TURNED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def oriented(instance, drain):
+    """The instance with drain as its drain. Extraction names either channel end the drain, and
+    its ad and pd belong to that end, so a turned device takes its junctions along by net."""
+    if local(instance.nodes[0]) == drain:
+        return instance
+    if local(instance.nodes[2]) != drain:
+        raise SimulationError(f"{instance.name} has no channel end on {drain}")
+    parameters = re.sub(r"\b(ad|as|pd|ps)=", lambda found: f"{TURNED[found[1]]}=", instance.parameters)
+    nodes = [instance.nodes[2], instance.nodes[1], instance.nodes[0], *instance.nodes[3:]]
+    return Instance(instance.name, nodes, instance.model, parameters)
 
 
 def multiplier(instance):
@@ -114,7 +141,7 @@ def mixer_deck(title, parameters, cells, header, body):
 
 
 def vector(net):
-    return f"v(xdut.{net})" if net not in ("port_p", "port_n", "vdd", "if_p", "if_n") else f"v({net})"
+    return f"v(xdut.{net})" if net not in ("port_p", "port_n", "vdd", "ibias", "if_p", "if_n") else f"v({net})"
 
 
 # block runs
@@ -187,7 +214,24 @@ def passive_values(work, header, passives):
     return values
 
 
-DEVICE_CAPS = ("cdd", "css", "cgg", "cgdol", "cgsol", "cjd", "cjs")
+DEVICE_CAPS = ("cdd", "css", "cgg", "cgd", "cgdol", "cgsol", "cjd", "cjs")
+
+
+def drain_side(values):
+    return values["cdd"] + values["cgdol"] + values["cjd"]
+
+
+def source_side(values):
+    return values["css"] + values["cgsol"] + values["cjs"]
+
+
+def gate_drain(values):
+    return values["cgd"] + values["cgdol"]
+
+
+def gate_source(values):
+    """The gate's charge to its source and body, both held."""
+    return values["cgg"] - values["cgd"] + values["cgsol"]
 
 
 def device_capacitance(work, header, points):
@@ -217,16 +261,21 @@ def device_capacitance(work, header, points):
     return values
 
 
-def two_tone(work, cells, header):
-    body = [".save v(port_p) v(port_n) v(if_p) v(if_n)", ".tran 1p 80n 0 1p", ".control", "run",
+# the transistors' settled figures: the two-tone bench's stimulus and its record over 30 to 130 ns,
+# two cycles of the 20 MHz product, with a constant for the drift
+SETTLED = dataclasses.replace(tones.PLANS["twotone"], length=tones.SETTLED_LENGTH)
+
+
+def two_tone(work, cells, header, plan=SETTLED):
+    stop = (plan.start + plan.length) * 1e9
+    body = [".save v(port_p) v(port_n) v(if_p) v(if_n)", f".tran 1p {stop:g}n 0 1p", ".control", "run",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             "wrdata twotone.txt v(port_p) v(port_n) v(if_p) v(if_n)", ".endc"]
     parameters = ("rf_amp=25.15m rf_low=2.44g rf_high_amp=25.15m rf_high=2.46g lo_amp=0.4472 rf_ac=0 "
                   "supply_start=1")
     run_in_folder(work, "twotone", mixer_deck("cavmix model two-tone run", parameters, cells, header, body),
              ["twotone.txt"])
-    # the specification's window only: the later readings need a record to 130 ns
-    return tones.twotone_figures(tones.read_record(work / "twotone.txt"), tones.PLANS["twotone"], -25.0)
+    return tones.twotone_figures(tones.read_record(work / "twotone.txt"), plan, series.TONE_DBM)
 
 
 # the network
@@ -305,42 +354,53 @@ def collect_parameters(work, cells_path, header):
             conductance = values[(instance.model, instance.parameters)][0]
             resistors.append((first, second, 1.0 / conductance))
 
-    # device capacitance at the mean operating point, one switch on and one off
+    # device capacitance at the mean operating point, one switch on and one off, each device with
+    # its own junctions
     swing = lo.waveform("lo_qp", np.linspace(0.0, 2.0 * np.pi, 256, endpoint=False))
     lo_high, lo_low = float(swing.max()), float(swing.min())
     gate = 0.5 * (means["port_p"] + means["port_n"])
-    points = {
-        "pair": (roles["pair"][0], "nmos", gate, means["cs_p"], 0.0, 0.0),
-        "switch on": (roles["switch"][0], "nmos", lo_high, means["out_p"], means["cs_p"], 0.0),
-        "switch off": (roles["switch"][0], "nmos", lo_low, means["out_p"], means["cs_p"], 0.0),
-        "bleeder": (roles["bleeder"][0], "pmos", means["vbp"], means["out_p"], vdd, vdd),
-        "follower": (roles["follower"][0], "nmos", means["xifbuf.gate_p"], vdd, means["if_p"], 0.0),
-        "sink": (roles["sink"][0], "nmos", means["vbn_if"], means["if_p"], 0.0, 0.0),
+    levels = {
+        ("pair", "mean"): (gate, means["cs_p"], 0.0, 0.0),
+        ("switch", "on"): (lo_high, means["out_p"], means["cs_p"], 0.0),
+        ("switch", "off"): (lo_low, means["out_p"], means["cs_p"], 0.0),
+        ("bleeder", "mean"): (means["vbp"], means["out_p"], vdd, vdd),
+        ("follower", "mean"): (means["out_p"], vdd, means["if_p"], 0.0),
+        ("sink", "mean"): (means["vbn_if"], means["if_p"], 0.0, 0.0),
+        ("replica", "mean"): (means["vbp"], means["xbias.bpdrain"], vdd, vdd),
+        ("replica cascode", "mean"): (means["vgq"], means["vbp"], means["xbias.bmid"], 0.0),
+        ("replica source", "mean"): (means["xbias.pfix"], means["vbp"], vdd, vdd),
     }
+    points = {}
+    for (role, state), voltages in levels.items():
+        for instance in roles[role]:
+            points[f"{role} {state} {instance.name}"] = (instance, ROLES[role][1], *voltages)
     caps = device_capacitance(work, header, points)
-    count = {role: sum(multiplier(instance) for instance in roles[role]) for role in roles}
 
-    def drain_side(values):
-        return values["cdd"] + values["cgdol"] + values["cjd"]
-
-    def source_side(values):
-        return values["css"] + values["cgsol"] + values["cjs"]
+    def summed(role, state, part):
+        return sum(multiplier(instance) * part(caps[f"{role} {state} {instance.name}"]) for instance in roles[role])
 
     for side in ("p", "n"):
-        add(f"cs_{side}", None, count["pair"] * drain_side(caps["pair"]), "transconductor")
-        add(f"cs_{side}", None, count["switch"] * (source_side(caps["switch on"]) + source_side(caps["switch off"])),
+        add(f"cs_{side}", None, summed("pair", "mean", drain_side), "transconductor")
+        add(f"cs_{side}", None, summed("switch", "on", source_side) + summed("switch", "off", source_side),
             "switches")
-        add(f"out_{side}", None, count["switch"] * (drain_side(caps["switch on"]) + drain_side(caps["switch off"])),
+        add(f"out_{side}", None, summed("switch", "on", drain_side) + summed("switch", "off", drain_side),
             "switches")
-        add(f"out_{side}", None, count["bleeder"] * drain_side(caps["bleeder"]), "bleeder")
-        follower = caps["follower"]
+        # the bleeders' gates are a node of the model, so their gate charge splits by terminal
+        add(f"out_{side}", None, summed("bleeder", "mean", lambda values: values["cdd"] + values["cjd"]), "bleeder")
+        add(f"out_{side}", "vbp", summed("bleeder", "mean", gate_drain), "bleeder gate")
+        add("vbp", None, summed("bleeder", "mean", gate_source), "bleeder gate")
         # PSP's cgg is the intrinsic part alone; in saturation it is nearly all to the source
-        add(f"xifbuf.gate_{side}", f"if_{side}", count["follower"] * (follower["cgg"] + follower["cgsol"]),
+        add(f"out_{side}", f"if_{side}", summed("follower", "mean", lambda values: values["cgg"] + values["cgsol"]),
             "follower gate")
-        add(f"xifbuf.gate_{side}", None, count["follower"] * follower["cgdol"], "follower gate")
-        add(f"if_{side}", None, count["follower"] * follower["cjs"] + count["sink"] * drain_side(caps["sink"]),
-            "follower and sink")
+        add(f"out_{side}", None, summed("follower", "mean", lambda values: values["cgdol"]), "follower gate")
+        add(f"if_{side}", None, summed("follower", "mean", lambda values: values["cjs"])
+            + summed("sink", "mean", drain_side), "follower and sink")
         add(f"if_{side}", None, IF_LOAD_FARADS, "IF load")
+    add("vbp", "xbias.bpdrain", summed("replica", "mean", gate_drain), "replica")
+    add("vbp", None, summed("replica", "mean", gate_source), "replica")
+    add("xbias.bpdrain", None, summed("replica", "mean", lambda values: values["cdd"] + values["cjd"]), "replica")
+    add("vbp", None, summed("replica cascode", "mean", drain_side), "replica cascode")
+    add("vbp", None, summed("replica source", "mean", drain_side), "replica source")
 
     found = re.search(r"^\.temp\s+(\S+)", text, re.M)
     if not found:
@@ -369,6 +429,9 @@ def build_network(parameters, points=POINTS, linear_groups=()):
     pair = table_series(parameters.tables["pair"])
     switch = table_series(parameters.tables["switch"])
     bleeder = table_series(parameters.tables["bleeder"], body=vdd)
+    replica = table_series(parameters.tables["replica"], body=vdd)
+    cascode = table_series(parameters.tables["replica cascode"])
+    source = table_series(parameters.tables["replica source"], body=vdd)
     follower = table_series(parameters.tables["follower"])
     sink = table_series(parameters.tables["sink"])
     node = lambda name: T(node=index[name])
@@ -383,16 +446,20 @@ def build_network(parameters, points=POINTS, linear_groups=()):
     ]
     for side in ("p", "n"):
         elements += [
-            E(f"bleeder {side}", "load", bleeder, T(held=means["vbp"]), node(f"out_{side}"), T(held=vdd)),
-            E(f"follower {side}", "follower", follower, node(f"xifbuf.gate_{side}"), T(held=vdd),
-              node(f"if_{side}")),
+            E(f"bleeder {side}", "load", bleeder, node("vbp"), node(f"out_{side}"), T(held=vdd)),
+            E(f"follower {side}", "follower", follower, node(f"out_{side}"), T(held=vdd), node(f"if_{side}")),
             E(f"sink {side}", "follower", sink, T(held=means["vbn_if"]), node(f"if_{side}"), T(held=0.0)),
         ]
+    elements += [
+        E("replica", "load", replica, node("vbp"), node("xbias.bpdrain"), T(held=vdd)),
+        E("replica cascode", "load", cascode, T(held=means["vgq"]), node("vbp"), T(held=means["xbias.bmid"])),
+        E("replica source", "load", source, T(held=means["xbias.pfix"]), node("vbp"), T(held=vdd)),
+    ]
     for first, second, ohms in parameters.resistors:
         far = node(second) if second in index else T(held=means.get(second, vdd if second == "vdd" else None))
         if far.node is None and far.held is None:
             raise SimulationError(f"no level for {second}, which a resistor on {first} reaches")
-        group = "load" if "out" in first else "follower"
+        group = "follower" if first.startswith("if") else "load"
         elements.append(E(f"resistor {first}", group, series.Resistor(ohms), T(held=0.0), node(first), far))
     elements.append(E("IF load", "follower", series.Resistor(IF_LOAD_OHMS), T(held=0.0), node("if_p"), node("if_n")))
 
@@ -413,6 +480,12 @@ def model_iip3(parameters, linear_groups=(), output=("if_p", "if_n"), points=POI
 
 def available_iip3(result):
     return tuple(series.TONE_DBM - 10.0 * math.log10(result.ratio(side)) for side in (0, 1))
+
+
+def port_gain_db(result):
+    """Gain from the port's differential voltage to the IF, the weaker tone's, as the two-tone
+    bench reads it. The pair's gates are the port nodes, so the port swings twice one gate."""
+    return 20.0 * math.log10(min(abs(value) for value in result.fundamental) / 2.0)
 
 
 GROUPS = ("transconductor", "quad", "load", "follower")
@@ -464,7 +537,8 @@ def noise_budget(parameters, network, frequency=NOISE_FREQUENCY, harmonics=8):
             group = "transconductor pair"
         elif element.name.startswith("switch"):
             group = "quad"
-        elif element.name.startswith("bleeder"):
+        elif element.name.startswith(("bleeder", "replica", "resistor vbp", "resistor xbias")):
+            # the replica sets the bleeders' gate line, so its noise is theirs
             group = "bleeders"
         elif element.name.startswith("resistor out"):
             group = "RL"
@@ -515,11 +589,11 @@ def main():
         "transistor_iip3_low_dbm": transistor["iip3_low_dbm"],
         "transistor_iip3_high_dbm": transistor["iip3_high_dbm"],
         "iip3_error_db": abs(model - transistor["iip3_dbm"]),
-        "gain_db": 20.0 * math.log10(abs(result.fundamental[0]) * parameters.lo.match),
+        "gain_db": port_gain_db(result),
         "transistor_gain_db": transistor["gain_db"],
         "match": parameters.lo.match,
-        "c_cs_ff": parameters.capacitance[0, 0] * 1e15,
-        "c_out_ff": (parameters.capacitance[2, 2]) * 1e15,
+        "c_cs_ff": parameters.capacitance[NODES.index("cs_p"), NODES.index("cs_p")] * 1e15,
+        "c_out_ff": parameters.capacitance[NODES.index("out_p"), NODES.index("out_p")] * 1e15,
         "lo_mv": 1e3 * abs(parameters.lo.harmonics["lo_qp"][0][0] + parameters.lo.harmonics["lo_qn"][0][0]),
         "nf_dsb_db": noise_figure,
         "noise_nv": 1e9 * math.sqrt(total),
