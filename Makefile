@@ -167,11 +167,10 @@ maps: netlist layout
 
 # the model bench at the five locked corners, with its noise budget; the notes above the last run
 # in runs/model.md are kept
-MODEL_CORNERS := $(LOCKED),fast_cold_low
 model: netlist layout
-	signoff sim signoff/cavmix.toml model --corner $(MODEL_CORNERS) -j 2 --out build/signoff/model \
+	signoff sim signoff/cavmix.toml model --corner $(LOCKED) -j 2 --out build/signoff/model \
 		> build/model.txt 2>&1; status=$$?; \
-	$(call keep_record,model,$(PYTHON) tools/records.py model --corners $(MODEL_CORNERS) --status $$status \
+	$(call keep_record,model,$(PYTHON) tools/records.py model --corners $(LOCKED) --status $$status \
 		build/model.txt) || status=1; \
 	cat runs/model.md; exit $$status
 

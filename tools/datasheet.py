@@ -21,6 +21,7 @@ CORNER_STYLE = {
     "slow_cold": ("tab:green", "s"),
     "slow_hot": ("tab:red", "^"),
     "fast_cold": ("tab:purple", "v"),
+    "fast_cold_low": ("tab:orange", "D"),
 }
 
 # 640 x 400 px

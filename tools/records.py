@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-LOCKED = ["typical", "slow_cold", "slow_hot", "fast_cold"]
+LOCKED = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_cold_low"]
 
 # 0 dBm available from 50 ohm a side is 0.4472 V peak of EMF a side
 ZERO_DBM_V = 0.4472
