@@ -151,7 +151,14 @@ def window_figures(groups, window, span):
     for index, node in enumerate(PEAK_NODES):
         lines.append(f"meas tran peak_{index}_{window} max v({node}) from={start} to={stop}")
         peaks.append(f"peak_{index}_{window}")
-    bias = [f"{name}_min_{window}" for name in groups if name.startswith("bias_")]
+    # ngspice fails ("tvprintf failed") on a let line of about 500 characters, so the bias legs'
+    # least margin is taken over groups of eight first
+    legs = [f"{name}_min_{window}" for name in groups if name.startswith("bias_")]
+    bias = []
+    for first in range(0, len(legs), 8):
+        part = f"bias_part{first // 8}_{window}"
+        lines.append(f"let {part} = {minimum(legs[first:first + 8])}")
+        bias.append(part)
 
     pair = f"0.5e3 * (pair_p_a_{window} + pair_n_a_{window})"
     figures = {
