@@ -328,3 +328,19 @@ replica MPR's 1/gm, and the bleeders' gate-drain capacitance kicks it when the L
 the outputs. A 2 pF cap on vgq and 2.2 kohm quad-gate bias resistors changed nothing (scratch
 runs at typical). Twice the replica's current (MPR 1:5.7, its copy of the pair's replica at 1:2)
 and twice the vgq leg's (150 uA) brought the spread to 0.10 to 0.27 dB.
+
+Later, with the hot crossings repaired (MN2 at 24 fingers, R1 and R2 shorter), the fast_cold
+spread came back at 0.38 dB. There the settled IIP3 is +6.8 dBm, so its IM3 is about 44 uV and a
+2 uV transient moves it by 0.4 dB. Biasing the LO buffer's input from a leg of its own took the
+kick off vgq (vgq then settled with 4 ns) and left the spread as it was. Running the same deck
+with the bench's DC blocks at 5 pF and 80 pF instead of 20 pF (scratch runs, the bench unchanged)
+gave 0.06 and 0.44 dB: the RF DC blocks hang on ct through the 50 ohm match at low frequency, and
+ct relaxed with 17 ns behind the replica's 1/gm after the LO's start had moved the pair's drains.
+A second replica stack on ct in the bias block (MRB1, MRB2, fed like the first) halves ct's
+impedance, and the spread is now 0.08 to 0.13 dB at the five corners.
+
+## A long let line stops ngspice
+
+With three more bias devices in the headroom bench, ngspice stopped with "tvprintf failed" and
+exit 255 on the line that takes the least margin over every bias leg, about 510 characters long.
+The bench now takes that minimum over groups of eight legs first.
