@@ -385,6 +385,10 @@ def phase_deck(header, cells, top, fixture, phases):
         "",
         f".include {header}",
         "",
+        # At ff and -20 C the first Newton step of a phase's operating point met a singular matrix
+        # in the bias block's degenerated leg before gmin stepping solved it. A 1 Tohm shunt on
+        # every node keeps the matrix regular and adds 0.1 fA/rtHz of noise.
+        ".option rshunt=1e12",
         ".control",
         "set filetype=ascii",
     ]
