@@ -76,3 +76,23 @@ takes the quad's headroom at slow_hot from 95 mV to 38 mV (headroom bench), so q
 
 The unpatched two-tone figures are from the sign-off run in the README. Every other figure here
 is from the extracted core with the LO buffer, IF buffer and bias as schematics.
+
+### With the tracking bias
+
+After the pair's bias was made to track temperature and the resistor corner (2026-12-25), the
+gain keeps more margin at slow_hot and the patch no longer takes the single-tone gain under
+6 dB, so the fault's row is now iip3. A copy of the project with the patch, rebuilt with `make
+netlist layout`, through `signoff sim signoff/cavmix.toml lobuf headroom twotone convert
+--corner slow_hot,slow_cold,fast_cold_low,typical --samples 0`:
+
+| Figure | typical | slow_cold | slow_hot | fast_cold_low |
+|---|---|---|---|---|
+| convert gain (dB) | 7.74 | 7.48 | 6.08 | 7.60 |
+| two-tone gain (dB) | 7.36 | 6.98 | 5.79 | 7.11 |
+| IIP3, 30 to 80 ns (dBm) | +4.86 | +3.43 | +1.35 | +3.96 |
+| LO at the quad gates (mV) | 477 | 402 | 458 | 415 |
+| quad margin (mV) | | | -0.7 | |
+
+Unpatched, the same benches read 8.08 / 7.80 / 7.31 / 7.75 dB single tone and +6.13 / +5.16 /
++4.54 / +5.64 dBm. The patch misses iip3, conversion_gain, quad_headroom and iip3_settled at
+slow_hot, and keeps converts at 6.08 dB.

@@ -25,33 +25,33 @@ make model, 2026-12-25, exit 0. The model bench at each locked corner: the model
 
 | Corner | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Error (dB) | Model gain (dB) | Transistor gain (dB) | C_cs (fF) | LO at the quad (mV) | Model NF, estimate (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 4.82 | 4.73 | 0.09 | 8.73 | 8.75 | 215.4 | 556.0 | 12.59 |
-| slow_cold | 3.03 | 2.87 | 0.16 | 9.34 | 9.35 | 217.6 | 541.1 | 11.54 |
-| slow_hot | 3.86 | 4.05 | 0.19 | 6.65 | 6.65 | 216.2 | 486.4 | 14.43 |
-| fast_cold | 4.81 | 4.56 | 0.26 | 10.29 | 10.32 | 215.3 | 616.9 | 11.17 |
-| fast_cold_low | 2.85 | 2.62 | 0.23 | 9.57 | 9.58 | 216.0 | 551.5 | 11.42 |
+| typical | 6.43 | 6.10 | 0.33 | 7.67 | 7.71 | 214.4 | 546.9 | 13.11 |
+| slow_cold | 5.56 | 5.13 | 0.43 | 7.27 | 7.30 | 216.2 | 462.2 | 12.58 |
+| slow_hot | 4.41 | 4.52 | 0.10 | 7.01 | 7.03 | 216.2 | 527.6 | 14.17 |
+| fast_cold | 7.69 | 6.80 | 0.90 | 7.68 | 7.73 | 213.8 | 506.5 | 12.48 |
+| fast_cold_low | 6.20 | 5.60 | 0.60 | 7.22 | 7.27 | 214.4 | 476.6 | 12.63 |
 
 Model noise budget at 40 MHz, share of the output noise power (%):
 
 | Corner | Output (nV/rtHz) | port source resistors | input termination | transconductor pair | quad | RL | bleeders | IF follower |
 |---|---|---|---|---|---|---|---|---|
-| typical | 10.85 | 5.7 | 5.9 | 28.3 | 9.8 | 4.9 | 41.0 | 4.4 |
-| slow_cold | 10.83 | 7.3 | 5.9 | 27.7 | 8.6 | 4.3 | 42.5 | 3.7 |
-| slow_hot | 10.02 | 3.7 | 5.0 | 26.6 | 12.6 | 6.0 | 39.3 | 6.9 |
-| fast_cold | 11.57 | 8.0 | 6.4 | 28.3 | 8.0 | 4.1 | 42.4 | 2.9 |
-| fast_cold_low | 10.94 | 7.5 | 6.0 | 27.6 | 8.6 | 4.2 | 42.7 | 3.4 |
+| typical | 10.24 | 5.1 | 5.2 | 29.2 | 9.2 | 6.0 | 40.3 | 5.0 |
+| slow_cold | 9.69 | 5.7 | 4.6 | 29.0 | 9.0 | 6.2 | 40.1 | 5.4 |
+| slow_hot | 10.15 | 3.9 | 5.3 | 28.1 | 11.4 | 6.1 | 39.3 | 6.0 |
+| fast_cold | 10.04 | 5.9 | 4.7 | 28.9 | 8.5 | 6.0 | 41.6 | 4.5 |
+| fast_cold_low | 9.68 | 5.6 | 4.5 | 28.6 | 8.9 | 6.1 | 41.1 | 5.1 |
 
 IIP3 of each block alone in the model, the others made linear (dBm):
 
 | Corner | transconductor | quad | load | follower |
 |---|---|---|---|---|
-| typical | 9.15 | 7.56 | 7.92 | 19.79 |
-| slow_cold | 8.05 | 5.64 | 6.22 | 16.89 |
-| slow_hot | 8.98 | 8.29 | 6.90 | 20.52 |
-| fast_cold | 8.99 | 6.39 | 7.35 | 19.22 |
-| fast_cold_low | 7.96 | 5.76 | 6.55 | 17.83 |
+| typical | 11.58 | 5.67 | 8.02 | 20.66 |
+| slow_cold | 12.04 | 2.96 | 8.21 | 16.63 |
+| slow_hot | 9.12 | 8.01 | 8.15 | 22.47 |
+| fast_cold | 13.38 | 3.29 | 7.68 | 19.95 |
+| fast_cold_low | 12.59 | 3.18 | 7.94 | 18.22 |
 
 signoff sim output:
 
-    row model_iip3, met on the schematic: 0.25784 dB (at most 2) at fast_cold; 5 values from 0.086642 to 0.25784
-    Not a sign-off. Schematic of cavmix_lobuf, cavmix_ifbuf, cavmix_bias; runs in build/signoff/b_model/spec
+    row model_iip3, met on the schematic: 0.89595 dB (at most 2) at fast_cold; 5 values from 0.10205 to 0.89595
+    Not a sign-off. Schematic of cavmix_lobuf, cavmix_ifbuf, cavmix_bias; runs in build/signoff/model/spec
