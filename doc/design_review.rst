@@ -71,10 +71,12 @@ configuration, which prints every figure at each corner.
      - high
      - The DC-coupled IF stack needed 1.12 V at slow_cold from 1.08 V.
      - Follower gates coupled through cap_cmim and biased from vifb, with current sinks kept;
-       the extractor fits drift terms.
-     - Row ``sink_headroom``: sink margin at the IF trough. Extractor tests
-       ``test_settling_output_keeps_im3`` (a listed miss, see below) and
-       ``test_if_harmonics_stay_out_of_im3``.
+       the extractor fits drift terms. Later the coupling network's tail was found in the
+       two-tone record (RV-1), and the followers are now DC coupled at a lower VGS
+       (160 um / 0.25 um).
+     - Row ``sink_headroom``: sink margin at the IF trough, 134.5 mV at the least (slow_hot).
+       Extractor tests ``test_settling_output_keeps_im3`` (a listed miss for both drift fits)
+       and ``test_if_harmonics_stay_out_of_im3``.
    * - DR-7
      - medium
      - ss with high rppd and ff with low rppd cancel in gain; ss at 85 C with low rppd gave
@@ -134,8 +136,9 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
      - Wider bleeders with a lower replica ratio, output caps to vdd, LO buffer loads raised,
        bias legs resized (runs/iip3_attempts.md, attempts 4 and 5).
      - Row ``iip3`` at every corner: +5.62 / +3.78 / +4.46 / +5.24 dBm (typical, slow_cold,
-       slow_hot, fast_cold), with gain 6.47 dB at slow_hot. Not closed: the aim of +5 dBm at
-       the worst corner, which needs the gain spread (3.5 dB) narrowed.
+       slow_hot, fast_cold), with gain 6.47 dB at slow_hot. Those figures read 0.5 to 1.2 dB
+       high (RV-1). With the tracking bias the settled IIP3 is +4.52 dBm at slow_hot and more
+       elsewhere; the aim of +5 dBm at the worst corner is still not met.
    * - FC-2
      - high
      - ct_settles could not fail: a 300 ns deck judged against its own last 50 ns, ct alone.
@@ -177,24 +180,24 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
      - A crossing (ff, 1.08 V, 85 C, bcs) with 1.5 mV of bleeder margin and +0.66 dBm.
      - ``make crossings`` runs the short benches and the two-tone deck at seven crossings
        from crossings/cavmix_crossings.toml, outside CI.
-     - runs/crossings.md. The misses that it records stand in signoff/pending with their
-       figures; none is kept as a fifth corner yet.
+     - runs/crossings.md. fast_cold_low became the fifth locked corner (RV-6); the misses
+       that remain stand in signoff/pending with their figures.
    * - FC-8
      - medium
      - The IF output folds back above -3 dBm.
      - Explained: the IF followers clip first, and the transconductor's rectified current
        pulls their AC-coupled gates down for about 150 ns (doc/failures.md).
      - ``make compression`` (runs/compression.md); the datasheet shows the curve and states the
-       fold-back.
+       fold-back. That record is of the AC-coupled followers and was not rerun after they were
+       DC coupled.
    * - FC-9
      - medium
      - The IF output drifts inside the two-tone record; IIP2 moves with its drift fit.
-     - The IIP2 deck settles 100 ns before its record. The two-tone drift is not reduced at
-       its source: it comes from the pair current changing when the LO starts, through the
-       follower coupling network's 150 ns time constant, and the cures cost gain.
-     - ``make drift`` (runs/drift.md) reads the same records at 30 to 80 ns and 180 to 230 ns
-       at every corner; ``make iip2`` (runs/iip2.txt). Not closed: the late windows read the
-       IIP3 lower than the specification's window does.
+     - At first the IIP2 deck settled 100 ns before its record and the two-tone drift was left.
+       It is now removed at its source: the followers are DC coupled and the bias nodes settle
+       inside the 30 ns before the record (RV-1).
+     - Row ``window_agreement`` at every corner; ``make drift`` (runs/drift.md); the IIP2 bench
+       reads the even part (RV-2).
    * - FC-10
      - high
      - The analysis holds the quad's drains; +10.3 dBm predicted against +1.18 dBm.
@@ -210,6 +213,52 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
        ``test_series.py``: with the drains held it equals the pair series, square-law devices
        give the hand-derived IM3, and the zero-frequency limit equals the network without
        capacitance.
+
+Review of the drawn core
+------------------------
+
+The signed-off mixer with its core drawn was read again as at a design review: netlists,
+extractions, layout pictures, benches, the model, the noise bench and the pending list, with
+waveforms and scratch runs on copies. Figures below are from ``signoff run
+signoff/cavmix.toml`` of 2026-12-25 (five locked corners; transconductor, quad and load from
+their extraction, the other blocks as schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - high
+     - The two-tone IIP3 read 0.5 to 1.2 dB high: the AC-coupled IF followers (3 pF into about
+       46 kohm) left a 170 ns tail that landed in the one-cycle 20 MHz bin, and slow_cold read
+       +3.78, +0.99 and +0.76 dBm from record starts of 30, 35 and 40 ns.
+     - Followers DC coupled (160 um / 0.25 um, gates on the mixer outputs), LO buffer bias
+       resistors at 5 kohm, a constant drift term for the two-tone plan, and the bias nodes made
+       to settle inside 30 ns: a faster bleeder replica, a 150 uA vgq leg and a second replica
+       stack on ct (doc/failures.md). Every corner then needed more margin, so the pair's bias
+       now tracks temperature and the resistor corner (see the review of the tracking bias).
+     - Rows ``window_agreement`` (IIP3 from starts of 30, 35, 40, 45 and 55 ns and over 30 to
+       130 ns, within 0.3 dB of the 30 to 80 ns reading) and ``iip3_settled`` (at least
+       +4 dBm) at every corner: spreads of 0.10 / 0.09 / 0.08 / 0.13 / 0.13 dB, settled IIP3 +6.10 / +5.13 / +4.52 / +6.80 / +5.60 dBm (typical, slow_cold, slow_hot, fast_cold, fast_cold_low).
+       Tests ``test_tail_spreads_the_windows``, ``test_coupled_floor_spreads_the_windows`` (a
+       floor network with a 153 ns coupling network) and ``test_tail_free_record_reads_alike_from_every_start``;
+       ``test_tail_keeps_im3_in_the_specification_window`` is a listed miss of the extractor
+       (a 1 mV, 170 ns tail reads -62.5 dBc against -55 dBc; the row catches it).
+   * - RV-2
+     - high
+     - IIP2 of +29.5 dBm, "systematic", was the same tail in the 10 MHz bin; the symmetric
+       schematic read +28.9 dBm.
+     - The iip2 bench runs each seed twice with the RF drive inverted and reads the 10 MHz
+       product from the even part, after 60 ns of settling (runs/iip2_settling.md). The failure
+       note and the datasheet say what the old figure was.
+     - Stretch row ``iip2`` (four seeds at typical): +46.0 dBm worst of four seeds and +73.4 dBm at best (``signoff run``, 2026-12-25); the stretch aim of +50 dBm is not met. ``test_symmetric_schematic_reads_no_im2``:
+       the schematic with no mismatch reads below -100 dBc (-238 dBc when written).
+       ``test_iip2_rerun_must_be_inverted`` fails a second record that is not inverted.
    * - RV-3
      - high
      - The model row agreed with two-tone figures that read 0.5 to 1.2 dB high. Against the
@@ -220,10 +269,42 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
        left out: the bleeders' gate line, which the outputs' common mode moves through the
        bleeders' gate-drain overlap. The model solves vbp with the replica that drives it
        (doc/failures.md). Its gain is now referred to the port as the bench's is.
-     - Row ``model_iip3`` at every corner: +4.82 / +3.03 / +3.86 / +4.81 / +2.85 dBm against
-       +4.73 / +2.87 / +4.05 / +4.56 / +2.62 dBm (typical, slow_cold, slow_hot, fast_cold,
-       fast_cold_low), within 0.26 dB (runs/model.md). ``test_transistor_figure_is_the_settled_reading``
+     - Row ``model_iip3`` at every corner (``make model``, runs/model.md): +6.43 / +5.56 /
+       +4.41 / +7.69 / +6.20 dBm against +6.10 / +5.13 / +4.52 / +6.80 / +5.60 dBm (typical,
+       slow_cold, slow_hot, fast_cold, fast_cold_low), within 0.90 dB. Before the bias block
+       tracked temperature the same bench read within 0.26 dB; the largest error is now at
+       fast_cold, where the settled IIP3 is highest and the IM3 smallest. ``test_transistor_figure_is_the_settled_reading``
        in ``test_model.py``.
+   * - RV-4
+     - medium
+     - Each block configuration simulated the other drawn blocks as schematics, which had lost
+       their wire-load shares, so converts_drawn read up to 0.56 dB high at slow_hot.
+     - Every block configuration includes the other drawn blocks' merged extractions
+       (build/merged/).
+     - Rows ``converts_drawn`` of signoff/cavmix_gm.toml, cavmix_quad.toml and cavmix_load.toml
+       at five corners; the LO buffer, IF buffer and bias configurations carry the same row,
+       pending until those blocks are drawn.
+   * - RV-5
+     - medium
+     - The headroom bench read over 15 to 40 ns, before the circuit settled; by 350 to 400 ns
+       the slow_cold quad margin had fallen from 56.3 to 50.7 mV.
+     - Every margin is read over 15 to 40 ns and over 100 to 125 ns and the worse kept; the
+       settled window was chosen from 25 ns windows to 400 ns at slow_cold
+       (runs/headroom_settling.md).
+     - Every headroom row at five corners and with eight seeds at typical; ``test_the_worse_window_is_kept``
+       in ``test_headroom.py``.
+   * - RV-6
+     - high
+     - fast_cold_low had 33.5 mV of quad margin and 1.6 mV of pair margin; the bias legs MC0 and
+       MPR were in triode at ff and 85 C.
+     - fast_cold_low is a locked corner. The bleeders now carry 0.705 of the pair current less
+       0.17 mA from a copy of the pair's replica, so RL's drop follows the pair; MC0 and the
+       bleeder replica got their VDS back (R1 0.3 kohm, R2 0.7 kohm); with the tracking bias the
+       cold corners run less gain.
+     - All headroom rows at fast_cold_low (quad 141.8 mV, pair 83.8 mV). ``make
+       crossings`` (runs/crossings.md) at eight crossings: bias legs met everywhere; two
+       crossings at 1.08 V, 85 C with the highest resistors still miss the quad margin and the
+       settled IIP3, listed in signoff/pending with the cause.
    * - RV-7
      - low
      - The model took each device's junction areas in Magic's drain and source order, not by
@@ -236,3 +317,202 @@ the plan was held. The LO buffer draws 3.2 mA against the plan's 2.4 mA (doc/fai
        ``test_a_turned_finger_gives_the_same_capacitance_by_net`` in ``test_model.py``: a finger
        drawn with its drain on cs_p and one with its drain on out_p give the same capacitance on
        each net, and the first taken in its drawn order would put the larger junction on cs_p.
+   * - RV-8
+     - low
+     - Layout: the quad's p trunks all on one side, the transconductor's p tracks 3 um longer,
+       the load's resistor guard rings floating.
+     - Not mended in this step: the repairs come with the drawing of the LO buffer, IF buffer and
+       bias, where the core is redrawn around them. The LO at the IF output stays at
+       0.49 mV worst of 16 seeds.
+     - Nothing yet; runs/extraction.md will hold the extracted differential-pair capacitances.
+
+Review of the next steps
+------------------------
+
+One reviewer read the specification and the plan's steps after the drawn core (dynamic range,
+power-down and the rest drawn, quadrature mode) and the fifth corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - NR-1
+     - high
+     - Two late windows inside a 150 ns time constant cannot show the steady state.
+     - The IF path leaves no tail, and the row compares record starts and a two-cycle record
+       with the specification's window.
+     - RV-1's rows.
+   * - NR-2
+     - high
+     - Leaving power-down with the LO running drives the coupled quad and follower gates 0.25
+       to 0.45 V below vss.
+     - Sequenced power-down in the bias block. The follower gates are no longer coupled.
+     - Not built yet: the power-down input is the next step.
+   * - NR-3
+     - high
+     - Dumping the bench's 100 uA to vss hides 120 uW.
+     - The reference stops with pd in the benches and the row counts vdd and ibias together.
+     - Not built yet, with NR-2.
+   * - NR-4
+     - high
+     - A copy of the LO buffer behind an RC polyphase is underdriven at slow_hot.
+     - A preamplifier and an LO chain budget at both extreme corners.
+     - Not built yet: the quadrature mode comes after the power-down step.
+   * - NR-5
+     - medium
+     - The margin targets (11 mW, NF 12 dB at slow_hot, more IIP3) cannot all hold.
+     - Power within 16 mW, aiming at 13 mW; NF 12 dB aimed at typical only.
+     - ``supply_power`` (10.45 mW at typical) and the noise bench at every corner
+       (13.17 / 12.54 / 14.28 / 12.46 / 12.52 dB, an estimate from .noise), the stretch row missed at typical; the tracking bias
+       runs the pair at 1.6 mA at typical and cost about 0.4 dB of it (runs/noise.md).
+
+Review of the tracking bias
+---------------------------
+
+The pair's bias from a degenerated leg, the bleeder split, the DC-coupled followers and the
+restated pair_current row changed the plan, so the change was reviewed before it was built, by
+reading and hand calculation with single-device operating points of kit devices, by reviewers who
+had no part in it and got only the specification, the plan and the change. The first reviewer's
+copy of the change came without its text, so it reviewed the direction that the plan's
+dynamic-range step sets out (AR-1 to AR-11); a second reviewer then got the change in full (CR-1
+to CR-10). Figures are from the sign-off run named above and from ``make crossings``
+(runs/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-1
+     - high
+     - The change reached the first reviewer without its text.
+     - A second reviewer got the whole change.
+     - CR-1 to CR-10 below.
+   * - AR-2
+     - high
+     - Holding gm times R constant needs 2.81 mA a side at slow_hot, which takes the quad about
+       120 mV into triode there.
+     - The tracked current is scaled to about 1.6 mA at typical and 2.0 mA at slow_hot, the vgq
+       leg stays on a fixed mirror, and RL carries a fixed part of its current.
+     - Row ``quad_headroom`` at five corners: 57.5 mV at slow_hot, the least.
+   * - AR-3
+     - high
+     - The pair_current row at 2.0 mA fails by design once the current tracks; restated against
+       the replica alone it bounds no absolute current.
+     - pair_current (a project row) is held to four times the replica's current, and a second
+       row, ``pair_bias_range``, holds the pair between 1.0 and 2.5 mA a side.
+     - Both rows at five corners and the crossings; pair_current also with eight seeds.
+   * - AR-4
+     - medium
+     - The replica cannot see the pair's drain swing, which raises the pair's average current
+       4 to 9 % at L = 0.13 um, nor the replica-to-pair mismatch.
+     - None new: the row measures the pair's average current while the LO runs.
+     - ``pair_current``: 1.0 to 3.8 % at five corners; ``pair_current_seeds``.
+   * - AR-5
+     - high
+     - A DC-coupled follower of 50 um / 0.13 um leaves the sink -54 mV at slow_cold.
+     - The followers are 160 um / 0.25 um, with a VGS near 0.45 V.
+     - ``sink_headroom``: 134.5 mV at the least.
+   * - AR-6
+     - medium
+     - With a fixed bleeder share RL drops only 0.26 V cold and the bleeders enter triode.
+     - The bleeders carry 0.705 of the pair current less 0.17 mA.
+     - ``bleeder_headroom``: 105.5 mV at the least, at every corner.
+   * - AR-7
+     - medium
+     - With tracking, the worst resistor corner changes; ss/1.08 V/-20 C/bcs and
+       ff/1.08 V/85 C/bcs are not locked.
+     - Both are in ``make crossings`` with two more hot crossings (CR-5).
+     - runs/crossings.md.
+   * - AR-8
+     - medium
+     - A constant-gm leg is a self-biased loop with a zero-current state that needs start-up and
+       keeps running without the reference.
+     - Not applicable: the leg is a degenerated mirror device driven from the reference diode, with
+       no loop; with the reference off every current is off.
+     - Rows ``bias_settles`` and ``ct_settles`` (power-up with the LO running) at five corners.
+   * - AR-9
+     - low
+     - The pair's own third-order null moves away from the tracked current.
+     - None: the settled two-tone figure is what is judged.
+     - ``iip3_settled`` at five corners and the model bench's share of each block (runs/model.md).
+   * - AR-10
+     - low
+     - The noise figure rises with less pair gm at the cold corners and stays near 12.8 dB at
+       typical.
+     - Recorded: the stretch row stays missed.
+     - Noise bench at five corners (an estimate from .noise), runs/noise.md.
+   * - AR-11
+     - low
+     - A PMOS diode replica at 0.65 V against bleeders at 0.30 V gives 6 % less bleeder current.
+     - The bleeder replica takes its VDS through R2, near the bleeders' own.
+     - ``rl_drop_v`` and ``bleeder_ma`` printed by the headroom bench at every corner.
+   * - CR-1
+     - high
+     - The plan states a 1:8 replica where the change needs 1:4.
+     - The replica has been 1:4 (MR1 16.8 um against 64 um) since the corners were closed; the bias
+       block states it once.
+     - The headroom bench prints the replica's current (``replica_ma``), the pair's, the bleeders'
+       and RL's drop at every corner.
+   * - CR-2
+     - high
+     - The tracked LO tail spreads the LO from 0.47 to 0.68 V, and the quad margin falls with it.
+     - Kept tracked, with the tail at a third of the first cut's density: the LO tail on the fixed
+       mirror raised the cold corners' LO and their window spread over 0.3 dB
+       (runs/iip3_attempts.md, W11).
+     - ``lo_drive`` 464 to 548 mV over five corners, ``quad_headroom`` and ``lo_peak_voltage``.
+   * - CR-3
+     - high
+     - A bleeder copy at 1/32 of M1 mismatches the replica by 8 %, which moves RL's drop by 41 mV.
+     - The copy is half the replica's size (MB1 8.4 um, MB2 16 um). It sits in the bias block, not
+       beside the replica; that placement comes with the bias block's layout.
+     - ``bleeder_headroom_seeds`` and ``quad_headroom_seeds``, eight seeds at typical:
+       SEEDS.
+   * - CR-4
+     - medium
+     - The new leg's stack does not fit at slow_hot: MN2's source 0.21 V up, the cascode in
+       triode, MN2 at -0.04 to -0.12 V.
+     - MN2 at 24 fingers (source near 0.15 V), MC2 with twice MC1's fingers, R1 0.3 kohm.
+     - ``bias_legs_saturated`` (MN2 and MC2 among the legs): 4.3 mV at the least (the vgq
+       leg's PMOS at slow_hot), and met at every crossing.
+   * - CR-5
+     - medium
+     - ss/1.08 V/85 C/wcs and ff/1.08 V/85 C/wcs are uncovered and have the largest RL drop.
+     - Both added to ``make crossings``.
+     - runs/crossings.md: both miss the quad margin (24.8 and 29.2 mV) and the settled IIP3
+       (+3.47 and +3.64 dBm). The vgq leg's fixed current sets cs high where rhigh's highest corner
+       lowers the tracked pair current. Listed in signoff/pending, not mended.
+   * - CR-6
+     - medium
+     - The pair at 1.6 mA at typical raises the noise figure, and the change has no noise budget.
+     - Recorded with the figure.
+     - Noise bench, runs/noise.md; the stretch row is listed in signoff/pending.
+   * - CR-7
+     - medium
+     - The restated row passes a fault of the new leg.
+     - Row ``pair_bias_range`` (1.0 to 2.5 mA a side).
+     - That row at five corners and the crossings; no planted fault of the leg yet.
+   * - CR-8
+     - low
+     - Power restated.
+     - Measured.
+     - ``supply_power``: 10.45 mW at typical.
+   * - CR-9
+     - low
+     - The IF sinks track too.
+     - Stated in the IF buffer's schematic.
+     - ``sink_headroom``.
+   * - CR-10
+     - low
+     - The 5 kohm LO bias resistors take about 8 to 13 ns at wcs and -20 C.
+     - None beyond the row.
+     - ``window_agreement`` at slow_cold and fast_cold_low.

@@ -9,6 +9,15 @@ resistor-loaded LO buffer sets the LO amplitude at the quad gates, and NMOS sour
 drive the IF load of 10 kohm differential with 2 pF a side. All bias comes from one 100 uA
 reference.
 
+The pair's current is not fixed. A mirror device at a quarter of the reference diode's density,
+with rhigh and rppd in its source, makes a current that falls with the mobility and with rhigh,
+and the pair, the LO buffer's tail and the IF sinks run from it: about 1.6 mA a side at typical,
+1.2 mA at the cold corners and 2.0 mA at slow_hot. gm times RL then moves much less over the
+corners (single-tone gain 7.3 to 8.2 dB), so the cold corners no longer swing the IF hard at
+1.08 V. The bleeders carry 0.705 of the pair current less a fixed 0.17 mA, from a copy of the
+pair's replica, which holds RL's drop at 0.26 to 0.32 V. The quad-gate bias vgq stays on a fixed
+mirror.
+
 The core, the transconductor (cavmix_gm), the switching quad (cavmix_quad, in common centroid)
 and the load with its bleeders (cavmix_load), is drawn in Magic Tcl scripts and simulated from
 its extraction; the LO buffer, IF buffer and bias stay transistor schematics. Layout pictures:
@@ -28,7 +37,7 @@ the model, and `make datasheet` draws its plots.
   rf_p ─┬─50─┐ ct   cs_p ──┤                ├── cs_n
   rf_n ─┴─50─┘ │    M1 (rf_p)      M2 (rf_n)     cavmix_gm
         replica stack      lo_qp, lo_qn ──C── cavmix_lobuf ── lo_p, lo_n
-  ibias ── cavmix_bias: mirrors and replica legs (ib_rep, vbp, vgq, vbn_lo, vbn_if)
+  ibias ── cavmix_bias: tracking leg, mirrors and replica legs (ib_rep, vbp, vgq, vbn_lo, vbn_if; ct)
 ```
 
 ## Ports
@@ -43,35 +52,44 @@ the model, and `make datasheet` draws its plots.
 
 ## Results
 
-Figures from `signoff run signoff/cavmix.toml` on 2026-12-25 (its spec/values.csv). The
-transconductor, quad and load come from Magic's extraction (capacitance only, parallel fingers
-merged by tools/merge_fingers.py), the other three blocks from their schematics; signoff labels
-every such row "on the schematic" because three leaves are schematics. The limit is the
+Figures from `signoff sim signoff/cavmix.toml` runs of 2026-12-25 on the committed circuit, at
+the five locked corners; the same rows are judged by `signoff run signoff/cavmix.toml` in CI.
+The transconductor, quad and load come from Magic's extraction (capacitance only, parallel
+fingers merged by tools/merge_fingers.py), the other three blocks from their schematics; signoff
+labels every such row "on the schematic" because three leaves are schematics. The limit is the
 specification's; rows not met, and parts not built, stand in signoff/pending.
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | Limit | Source |
-|---|---|---|---|---|---|---|
-| Conversion gain, single tone (dB) | 8.83 | 9.54 | 6.74 | 10.41 | at least 6 | extracted core |
-| Conversion gain, two-tone run (dB) | 8.49 | 9.12 | 6.47 | 9.98 | at least 6 | extracted core |
-| IIP3 (dBm) | +5.62 | +3.78 | +4.46 | +5.24 | at least +2 | extracted core |
-| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.8 | -23.2 | -22.6 | at most -10 | extracted core |
-| LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | at most 3 | extracted core |
-| Supply power (mW) | 11.07 | | | | at most 16 | extracted core |
-| IIP2, worst of 4 seeds, after 100 ns of settling (dBm) | +29.5 | | | | at least +40, stretch, **not met** | extracted core |
-| DSB noise figure at 40 MHz, estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | at most 12, stretch, **not met** at typical and slow_hot | .noise at 16 frozen LO phases, extracted core |
-| Model IIP3 (dBm) | +5.29 | +3.52 | +4.26 | +5.42 | | model, parameters from block runs of the extracted core |
-| Model IIP3 error against the transistors (dB) | 0.33 | 0.26 | 0.20 | 0.19 | at most 2 | model bench |
-| Model noise figure, estimate (dB) | 12.72 | 11.67 | 14.58 | 11.30 | | model |
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, single tone (dB) | 8.08 | 7.80 | 7.31 | 8.22 | 7.75 | at least 6 | extracted core |
+| Conversion gain, two-tone run (dB) | 7.71 | 7.30 | 7.03 | 7.73 | 7.27 | at least 6 | extracted core |
+| IIP3, 30 to 80 ns record (dBm) | +6.13 | +5.16 | +4.54 | +6.84 | +5.64 | at least +2 | extracted core |
+| IIP3, settled, 30 to 130 ns record (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | at least +4, project row | extracted core |
+| IIP3 spread over record starts of 30 to 55 ns and the 100 ns record (dB) | 0.10 | 0.09 | 0.08 | 0.13 | 0.13 | at most 0.3, project row | extracted core |
+| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.9 | -23.2 | -22.7 | -22.7L | at most -10 | extracted core |
+| LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | | at most 3 | extracted core |
+| Supply power (mW) | 10.45 | | | | | at most 16 | extracted core |
+| IIP2, worst of 4 seeds, even part (dBm) | +46.0 | | | | | at least +40, stretch | extracted core |
+| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.46L | at most 12, stretch, **not met** at every corner | .noise at 16 frozen LO phases, extracted core |
+| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +7.69L | | model, parameters from block runs of the extracted core |
+| Transistor IIP3 the model is judged against, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +6.80L | | model bench's own two-tone run |
+| Model IIP3 error against the transistors (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.90L | at most 2 | model bench |
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
-slow_hot (ss, 1.08 V, 85 C, passives bcs) and fast_cold (ff, 1.32 V, -20 C, passives wcs). The
-same run judges the project's own rows: the headroom stack at every corner and with eight
-mismatch seeds at typical, the margin of every bias leg, the highest LO voltage, the LO drive,
-the power-up of every bias net and the simulator's two-tone floor. Each block's configuration
-(signoff/cavmix_gm.toml, cavmix_quad.toml, cavmix_load.toml) passes DRC and LVS and converts at
-every corner with that block extracted; the quad's carries a planted layout fault. The sign-off
-configuration carries two planted circuit faults, the LO buffer's outputs in phase and the
-quad's gates drawn twice as long, and each must fail its conversion row.
+slow_hot (ss, 1.08 V, 85 C, passives bcs), fast_cold (ff, 1.32 V, -20 C, passives wcs) and
+fast_cold_low (ff, 1.08 V, -20 C, passives wcs). The same run judges the project's own rows:
+the headroom stack at every corner (read early and settled, the worse kept) and with eight
+mismatch seeds at typical, the pair current against its replica and within 1.0 to 2.5 mA, the
+margin of every bias leg, the highest LO voltage, the LO drive, the IIP3's agreement over record
+starts and its settled figure, the power-up of every bias net and the simulator's two-tone floor.
+The least margins over the five corners are 57.5 mV for the quad (limit 50) and 30.6 mV for the
+pair, both at slow_hot. Each block's configuration (signoff/cavmix_gm.toml, cavmix_quad.toml,
+cavmix_load.toml) passes DRC and LVS and converts at every corner with that block extracted and
+the other drawn blocks from their extractions; the quad's carries a planted layout fault. The LO
+buffer, IF buffer and bias have configurations of the same kind, whose rows stand in
+signoff/pending until those blocks are drawn. The sign-off configuration carries two planted
+circuit faults, the LO buffer's outputs in phase, which must fail converts_typical, and the
+quad's gates drawn twice as long, which must fail iip3.
 
 Recorded runs outside CI, each in runs/ with its date:
 

@@ -2,9 +2,9 @@
 
 cavmix is a double-balanced CMOS Gilbert-cell downconversion mixer for a low-IF receiver on IHP
 SG13G2. It converts the 2.4 GHz ISM band, with the LO at 2.400 GHz and 0 dBm, to an IF of tens
-of MHz. Linearity sets the design, and the input IP3 is at least +3.78 dBm at every locked
-corner with 6.5 to 10.0 dB of voltage gain. It runs from 1.08 to 1.32 V and from -20 to 85 C,
-draws 11.1 mW at 1.2 V, and uses sg13_lv MOS, rppd and rhigh resistors and cap_cmim capacitors
+of MHz. Linearity sets the design, and the settled input IP3 is at least +4.52 dBm at every
+locked corner with 7.0 to 7.7 dB of voltage gain. It runs from 1.08 to 1.32 V and from -20 to
+85 C, draws 10.4 mW at 1.2 V, and uses sg13_lv MOS, rppd and rhigh resistors and cap_cmim capacitors
 only. Bias comes from one 100 uA reference current and the LO from a 100 ohm
 differential source.
 
@@ -12,12 +12,16 @@ differential source.
 
 The RF port is a 100 ohm differential resistive match (two 50 ohm rppd resistors to a centre
 tap, ct) straight onto the gates of a pseudo-differential NMOS pair with grounded sources. The
-pair is undegenerated, and a replica stack drives ct so that each side carries 2.0 mA. An NMOS
+pair is undegenerated, and two replica stacks drive ct so that each side carries four times the
+replica's current: about 1.6 mA at typical, 1.2 mA at the cold corners and 2.0 mA at slow_hot.
+That current comes from a mirror device with rhigh and rppd in its source, which falls with the
+mobility and with rhigh, so gm times RL, and with it the gain, moves little over the corners. An NMOS
 switching quad, drawn in common centroid, commutates that current into rppd loads, and PMOS
-bleeders carry most of the DC current so that the loads drop only about 0.3 V. The LO buffer is
+bleeders carry 0.705 of the pair current less a fixed 0.17 mA, so that the loads drop 0.26 to
+0.32 V at every corner. The LO buffer is
 a resistor-loaded NMOS pair that limits. It sets the LO amplitude at the quad gates, about
-0.56 V peak differential at typical, which moves by only 4.3 dB when the LO source moves by
-12 dB. NMOS source followers, AC-coupled to the quad outputs, drive the IF load.
+0.55 V peak differential at typical. Its tail follows the pair's bias too. NMOS source followers
+with their gates on the quad outputs drive the IF load.
 
 ```
                rf_p, rf_n                                 vdd
@@ -29,7 +33,7 @@ a resistor-loaded NMOS pair that limits. It sets the LO amplitude at the quad ga
                                         ^                         source followers
                                         | lo_qp, lo_qn
    lo_p, lo_n ----> cavmix_lobuf  limiting pair, AC coupled
-   ibias -------> cavmix_bias  ----> ib_rep, vbp, vgq, vifb, vbn_lo, vbn_if
+   ibias -------> cavmix_bias  ----> ib_rep, vbp, vgq, vbn_lo, vbn_if; second replica on ct
 ```
 
 The transconductor (cavmix_gm), quad (cavmix_quad) and load (cavmix_load) are drawn in Magic and
@@ -44,7 +48,7 @@ transistor schematics with estimated wire loads.
 | ibias | input | 100 uA reference current, sourced into the pin |
 | rf_p, rf_n | input | RF, 100 ohm differential. The pins sit at ct, about 0.66 V at typical, so the source must be AC-coupled. |
 | lo_p, lo_n | input | LO at 2.400 GHz, 0 dBm, 100 ohm differential (50 ohm a side to vss). AC-coupled by the source and again inside. |
-| if_p, if_n | output | IF into 10 kohm differential and 2 pF a side. The outputs sit at 0.23 to 0.34 V over the corners. |
+| if_p, if_n | output | IF into 10 kohm differential and 2 pF a side. The outputs sit at 0.33 to 0.63 V over the corners. |
 
 ## Operating conditions
 
@@ -70,34 +74,39 @@ the RF port slow ct to over 3 us (make slow_start, runs/slow_start.txt, extracte
 ## Results
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs), slow_hot
-(ss, 1.08 V, 85 C, passives bcs) and fast_cold (ff, 1.32 V, -20 C, passives wcs). Every figure
-comes from the transistors with the extracted core: the transconductor, quad and load from
-Magic's extraction (capacitance only, parallel fingers merged by tools/merge_fingers.py) and the
-other three blocks from their schematics. The sign-off tool labels such rows "on the schematic",
-because three leaves are schematics. The model's figures are in their own section below. "signoff run" is
-`signoff run signoff/cavmix.toml`, read from its spec/values.csv. Limits are the
-specification's, except the LO drive, which is a row of the project.
+(ss, 1.08 V, 85 C, passives bcs), fast_cold (ff, 1.32 V, -20 C, passives wcs) and fast_cold_low
+(ff, 1.08 V, -20 C, passives wcs). Every figure comes from the transistors with the extracted
+core: the transconductor, quad and load from Magic's extraction (capacitance only, parallel
+fingers merged by tools/merge_fingers.py) and the other three blocks from their schematics. The
+sign-off tool labels such rows "on the schematic", because three leaves are schematics. The
+model's figures are in their own section below. "signoff sim" is `signoff sim
+signoff/cavmix.toml BENCH` at the five corners on 2026-12-25, on the circuit as committed; CI's
+`signoff run` judges the same rows. Limits are the specification's, except the LO drive, the
+settled IIP3 and the window agreement, which are rows of the project.
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | Limit | Source | Run |
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, single tone (dB) | 8.83 | 9.54 | 6.74 | 10.41 | at least 6 | extracted core | signoff run, 2026-12-25 |
-| Conversion gain, two-tone run (dB) | 8.49 | 9.12 | 6.47 | 9.98 | at least 6 | extracted core | signoff run, 2026-12-25 |
-| IIP3 (dBm) | +5.62 | +3.78 | +4.46 | +5.24 | at least +2 | extracted core | signoff run, 2026-12-25 |
-| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.8 | -23.2 | -22.6 | at most -10 | extracted core | signoff run and make s11, 2026-12-25 |
-| LO at the quad gates, peak differential (mV) | 563 | 545 | 495 | 623 | at least 400 | extracted core | make lo_sweep, 2026-12-25 |
-| LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | at most 3 | extracted core | signoff run, 2026-12-25 |
-| Supply power (mW) | 11.07 | | | | at most 16 | extracted core | signoff run, 2026-12-25 |
-| IIP2, worst of 4 seeds (dBm) | +29.5 | | | | at least +40, stretch, **not met** | extracted core | make iip2, 2026-12-25 |
-| Input P1dB (dBm) | -7.8 | | | | none | extracted core | make compression, 2026-12-25 |
-| IIP3 read over 180 to 230 ns (dBm) | +4.46 | +2.71 | +3.85 | +4.23 | none | extracted core | make drift, 2026-12-25 |
-| DSB noise figure at 40 MHz, estimate (dB) | 12.83 | 11.85 | 14.56 | 11.50 | at most 12, stretch, **not met** at typical and slow_hot | .noise at frozen LO phases, extracted core | noise bench, runs/noise.md, 2026-12-25 |
+| Conversion gain, single tone (dB) | 8.08 | 7.80 | 7.31 | 8.22 | 7.75 | at least 6 | signoff sim convert |
+| Conversion gain, two-tone run (dB) | 7.71 | 7.30 | 7.03 | 7.73 | 7.27 | at least 6 | signoff sim twotone |
+| IIP3, 30 to 80 ns record (dBm) | +6.13 | +5.16 | +4.54 | +6.84 | +5.64 | at least +2 | signoff sim twotone |
+| IIP3, settled, 30 to 130 ns record (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | at least +4 | signoff sim twotone |
+| IIP3 spread over record starts (dB) | 0.10 | 0.09 | 0.08 | 0.13 | 0.13 | at most 0.3 | signoff sim twotone |
+| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.9 | -23.2 | -22.7 | -22.7 | at most -10 | signoff sim sparam |
+| LO at the quad gates, peak differential (mV) | 548 | 464 | 528 | 508 | 478 | at least 400 | signoff sim lobuf |
+| LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | | at most 3 | signoff sim lo_leak |
+| Supply power (mW) | 10.45 | 7.13 | 11.46 | 9.55 | 7.47 | at most 16 at typical | signoff sim convert |
+| IIP2, worst of 4 seeds, even part (dBm) | +46.0 | | | | | at least +40, stretch | signoff run, 2026-12-25 |
+| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 | at most 12, stretch, **not met** | noise bench, runs/noise.md |
 
 The two-tone run drives 2.440 and 2.460 GHz at -25 dBm available each and reads the IM3
-products at 20 and 80 MHz over a 50 ns record after 30 ns of settling. Gain is taken from the
-differential port voltage to the IF load, and IIP3 and IIP2 are referred to the available
-source power. The IIP2 run settles for 100 ns before its record. The last row reads the same
-two-tone records later, because the coupling network of the IF followers is still settling in
-the specification's window (see Compression below).
+products at 20 and 80 MHz. The specification's record is 50 ns after 30 ns of settling. The
+same run goes on to 130 ns, and the IIP3 is also read from records started at 35, 40, 45 and
+55 ns and over 30 to 130 ns, two cycles of the 20 MHz product; the spread is the largest
+distance of those readings from the specification's. Gain is taken from the differential port
+voltage to the IF load, and IIP3 and IIP2 are referred to the available source power. IIP2 is
+read from the even part of two runs with the RF drive inverted, after 60 ns of settling. Before
+the IF followers were DC coupled, their coupling network left a tail in the record that read
+the IIP3 0.5 to 1.2 dB high and the IIP2 at +29.5 dBm (doc/failures.md).
 
 ## The model
 
@@ -120,20 +129,21 @@ settled IIP3 and not the specification's 30 to 80 ns window.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model IIP3 (dBm) | +4.82 | +3.03 | +3.86 | +4.81 | +2.85 | | model | make model, 2026-12-25 |
-| Transistor IIP3, settled (dBm) | +4.73 | +2.87 | +4.05 | +4.56 | +2.62 | | extracted core | make model, 2026-12-25 |
-| Model IIP3 error (dB) | 0.09 | 0.16 | 0.19 | 0.26 | 0.23 | at most 2 | model against extracted core | make model, 2026-12-25 |
-| Model gain (dB) | 8.73 | 9.34 | 6.65 | 10.29 | 9.57 | | model | make model, 2026-12-25 |
-| Transistor gain, settled (dB) | 8.75 | 9.35 | 6.65 | 10.32 | 9.58 | | extracted core | make model, 2026-12-25 |
-| C_cs (fF) | 215 | 218 | 216 | 215 | 216 | | block runs of the extracted core | make model, 2026-12-25 |
-| IIP3 of the transconductor alone (dBm) | +9.15 | +8.05 | +8.98 | +8.99 | +7.96 | | model | make model, 2026-12-25 |
-| IIP3 of the quad alone (dBm) | +7.56 | +5.64 | +8.29 | +6.39 | +5.76 | | model | make model, 2026-12-25 |
-| IIP3 of the load alone (dBm) | +7.92 | +6.22 | +6.90 | +7.35 | +6.55 | | model | make model, 2026-12-25 |
-| IIP3 of the followers alone (dBm) | +19.79 | +16.89 | +20.52 | +19.22 | +17.83 | | model | make model, 2026-12-25 |
+| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +6.20 | | model | make model, 2026-12-25 |
+| Transistor IIP3, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | | extracted core | make model, 2026-12-25 |
+| Model IIP3 error (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.60 | at most 2 | model against extracted core | make model, 2026-12-25 |
+| Model gain (dB) | 7.67 | 7.27 | 7.01 | 7.68 | 7.22 | | model | make model, 2026-12-25 |
+| Transistor gain, settled (dB) | 7.71 | 7.30 | 7.03 | 7.73 | 7.27 | | extracted core | make model, 2026-12-25 |
+| C_cs (fF) | 214 | 216 | 216 | 214 | 214 | | block runs of the extracted core | make model, 2026-12-25 |
+| IIP3 of the transconductor alone (dBm) | +11.58 | +12.04 | +9.12 | +13.38 | +12.59 | | model | make model, 2026-12-25 |
+| IIP3 of the quad alone (dBm) | +5.67 | +2.96 | +8.01 | +3.29 | +3.18 | | model | make model, 2026-12-25 |
+| IIP3 of the load alone (dBm) | +8.02 | +8.21 | +8.15 | +7.68 | +7.94 | | model | make model, 2026-12-25 |
+| IIP3 of the followers alone (dBm) | +20.66 | +16.63 | +22.47 | +19.95 | +18.22 | | model | make model, 2026-12-25 |
 
 A block alone means the model with every other block made linear. The quad and the load, that is
-the switches with their moving drains, limit the IIP3, and the transconductor comes close behind.
-The followers add little. The sizing analysis, which holds the drains still and drives the quad
+the switches with their moving drains, limit the IIP3, most of all at the cold corners, and the
+transconductor comes behind. The followers add little. The model's largest error, 0.90 dB at
+fast_cold, is where the settled IIP3 is highest and the IM3 smallest. The sizing analysis, which holds the drains still and drives the quad
 with a pure cosine, reads about 5 dB high (doc/failures.md).
 
 The common mode of the outputs matters to the IIP3 although the output is differential. The
@@ -152,7 +162,7 @@ high (doc/failures.md).
 +6 dBm. The LO buffer limits, so 12 dB at the source moves the LO at the quad gates by only
 3.1 to 4.3 dB. The IIP3 is flat around 0 dBm and stays above +3.1 dBm over the whole range at
 every corner, with its peak between -2 and +2 dBm. The gain is what sets the lower end: at
-slow_hot it is 6.07 dB at -2 dBm and 5.39 dB at -4 dBm.
+slow_hot it is 6.07 dB at -2 dBm and 5.39 dB at -4 dBm. This record is from the circuit before the IF followers were DC coupled and the pair's bias made to track (2026-12-25), and was not rerun since.
 
 ## IIP3 maps
 
@@ -168,7 +178,7 @@ current from 80 to 120 uA, which moves the pair current with every other bias cu
 the two-tone runs at 80, 100 and 120 uA beside the model. The model follows them within 0.8 dB.
 Both maps come from make maps (runs/model_maps.md, 2026-12-25), with the model's parameters taken
 from block runs of the extracted core at each point. The target exits 1 because its 80 and 120 uA
-points leave the rows' range, as the record explains.
+points leave the rows' range, as the record explains. This record is from the circuit before the IF followers were DC coupled and the pair's bias made to track (2026-12-25), and was not rerun since.
 
 ## Compression
 
@@ -186,7 +196,7 @@ follower gates at once through their coupling capacitors but returns through the
 resistors with a time constant near 150 ns. In the convert bench's 15 to 40 ns record the
 followers therefore sit low and their clipped swing shrinks. A 400 ns run at +6 dBm recovered
 to within 0.3 dB of the peak output, so the settled output limits rather than folds back. The
-same network causes the slow IIP3 drift in the last row of the results table.
+same network left the tail in the two-tone record that the followers' DC coupling removed. This record is from the circuit before the IF followers were DC coupled and the pair's bias made to track (2026-12-25), and was not rerun since.
 
 ## Input match
 
@@ -194,7 +204,9 @@ same network causes the slow IIP3 drift in the last row of the results table.
 
 `make s11` (runs/s11.md, 2026-12-25, extracted core) records the curve of the sparam bench at
 the four corners, with the LO held at its balanced crossover. S11 is -22.6 dB at worst, at 2.5 GHz
-and fast_cold. The port is slightly capacitive, so S11 worsens slowly with frequency.
+and fast_cold. The port is slightly capacitive, so S11 worsens slowly with frequency. The curve
+was recorded before the tracking bias; the sparam bench on the present circuit reads -24.6 /
+-22.9 / -23.2 / -22.7 / -22.7 dB at the five corners (signoff sim, 2026-12-25).
 
 ## Noise
 
@@ -205,18 +217,19 @@ ngspice has no periodic noise analysis, so both figures here are estimates. The 
 held through the LO buffer's own 270 ohm, and divides the phase-averaged output noise by the
 source noise converted from the signal and image bands. The model (runs/model.md) folds each
 device's white noise, modulated over the LO period by its own conductance, from the first eight LO
-harmonics. They agree within 0.25 dB, and at fast_cold_low they give 11.58 and 11.42 dB.
+harmonics. They agree within 0.2 dB.
 
-| Figure | typical | slow_cold | slow_hot | fast_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| DSB NF at 40 MHz, .noise estimate (dB) | 12.75 | 11.78 | 14.46 | 11.42 | extracted core | noise bench, 2026-12-25 |
-| DSB NF at 40 MHz, model estimate (dB) | 12.59 | 11.54 | 14.43 | 11.17 | model | make model, 2026-12-25 |
-| Output noise at 40 MHz, model (nV/rtHz) | 10.85 | 10.83 | 10.02 | 11.57 | model | make model, 2026-12-25 |
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Source | Run |
+|---|---|---|---|---|---|---|---|
+| DSB NF at 40 MHz, .noise estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 | extracted core | noise bench, 2026-12-25 |
+| DSB NF at 40 MHz, model estimate (dB) | 13.11 | 12.58 | 14.17 | 12.48 | 12.63 | model | make model, 2026-12-25 |
+| Output noise at 40 MHz, model (nV/rtHz) | 10.24 | 9.69 | 10.15 | 10.04 | 9.68 | model | make model, 2026-12-25 |
 
-The PMOS bleeders give about 40 % of the output noise and the transconductor pair about 27 %.
-The bleeders' gm is what lets the loads drop only 0.3 V while the pair runs 2 mA, and a quieter
-bleeder would cost output headroom and with it IIP3. The stretch limit of 12 dB is missed at
-typical and slow_hot. The .noise estimate also holds flicker noise, 11 % of the output at 40 MHz.
+The PMOS bleeders give about 40 % of the output noise and the transconductor pair about 29 %.
+The bleeders' gm is what lets the loads drop only 0.3 V, and a quieter bleeder would cost output
+headroom and with it IIP3. The tracking bias runs the pair at 1.6 mA at typical and 1.2 mA cold,
+which cost 0.4 dB at typical and 0.8 to 1.0 dB at the cold corners (runs/noise.md). The stretch
+limit of 12 dB is missed at every corner.
 
 ## Layout and area
 
@@ -251,16 +264,11 @@ the output MIM capacitors beside them.
 
 | Row | Where | Figure | Limit | Reason |
 |---|---|---|---|---|
-| Noise figure, stretch | typical and slow_hot | 12.83 and 14.56 dB, estimates | at most 12 dB | The PMOS bleeders give 44 to 48 % of the output noise (runs/noise.md). Quieter bleeders cost the output headroom that the IIP3 needs. A stretch row gates nothing. |
-| IIP2, stretch | typical, 4 seeds | +29.5 dBm | at least +40 dBm | The four seeds differ by under 2 dB, so the IM2 is systematic in the circuit, not mismatch. Its source has not been found. A stretch row gates nothing. |
-| Bias legs saturated | fast_hot (ff, 1.32 V, 85 C, wcs) | -47 mV | at least 0 | The bleeder replica (MPR) is 47 mV and the NMOS mirror's cascode (MC0) 36 mV into triode. Not mended. |
-| Bias legs saturated | fast_hot_low (ff, 1.08 V, 85 C, bcs) | -24 mV | at least 0 | MC0 is 24 mV and MPR 3 mV into triode. Not mended. |
-| Quad headroom | fast_cold_low (ff, 1.08 V, -20 C, wcs) | 33.5 mV | at least 50 mV | Most likely the IF swing of 9.3 dB of gain on the lowest supply. Not analysed further and not mended. |
+| Noise figure, stretch | every corner | 12.46 to 14.28 dB, estimates | at most 12 dB | The PMOS bleeders give about 45 % of the output noise (runs/noise.md), and quieter bleeders cost the output headroom that the IIP3 needs; the tracking bias runs less pair current at typical and cold. A stretch row gates nothing. |
+| Quad headroom | ss and ff, 1.08 V, 85 C, highest resistors | 24.8 and 29.2 mV | at least 50 mV | vgq comes from a fixed mirror, so where rhigh's highest corner lowers the tracked pair current cs sits high and the quad loses what the pair gains. Not mended. |
+| Settled IIP3 | the same two crossings | +3.47 and +3.64 dBm | at least +4 dBm | The same short quad margin. Not mended. |
 
-The last three are the project's own rows, missed at crossings of process, supply, temperature
+The last two are the project's own rows, missed at crossings of process, supply, temperature
 and passives that the specification allows but that no locked corner covers (make crossings,
-runs/crossings.md, 2026-12-25). They stand on the pending list. MPR's VDS is its VSG less an rppd
-drop, which shrinks where rppd is high and the threshold low while RL's drop grows, so copying
-RL's drop into the replica is the fix we expect for it. MC0's cause has not been analysed. At
-all seven crossings the mixer still meets the specification's gain and IIP3 limits, with at
-least 6.66 dB of two-tone gain and +3.36 dBm of IIP3.
+runs/crossings.md, 2026-12-25). They stand on the pending list. At all eight crossings the mixer
+still meets the specification's gain and IIP3 limits.

@@ -107,3 +107,25 @@ output noise where the old follower block gave 3.4 to 6.8 %.
 | Share of the IF buffer (%) | 2.7 | 2.2 | 4.2 | 1.8 | 2.1 |
 
 The stretch limit of 12 dB is still missed at typical and slow_hot.
+
+## With the tracking bias
+
+Runs: `signoff sim signoff/cavmix.toml noise --corner ...` on 2026-12-25, one or three corners at a
+time, exit 0 (the row is a stretch row and is printed as missed), after the pair's bias was made
+to track temperature and the resistor corner and the frozen-phase operating points got a 1 Tohm
+shunt on every node (doc/failures.md). Estimates from .noise on a clocked circuit.
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low |
+|---|---|---|---|---|---|
+| DSB NF at 40 MHz (dB, estimate) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 |
+| Total output noise at 40 MHz (nV/rtHz, differential) | 11.33 | 10.60 | 11.45 | 10.96 | 10.56 |
+| Share of the PMOS bleeders (%) | 46.0 | 45.8 | 45.0 | 47.4 | 47.3 |
+| Share of the transconductor pair and replica (%) | 30.7 | 30.1 | 31.6 | 29.1 | 29.0 |
+| Pair current a side (mA, headroom bench) | 1.60 | 1.22 | 2.00 | 1.28 | 1.24 |
+
+What each lever cost, at typical: the DC-coupled followers changed the figure by under 0.1 dB
+(12.83 to 12.75 dB). The tracking bias runs the pair at 1.6 mA instead of 2.0 mA there and cost
+0.4 dB (12.75 to 13.17 dB); at the cold corners, where the pair runs 1.2 mA, it cost 0.8 to
+1.0 dB. Scaling the tracked current up to 2.0 mA at typical would take back about 0.4 dB but puts
+2.5 mA a side at slow_hot, where the quad and the vgq leg left saturation (runs/iip3_attempts.md,
+W3). The 12 dB stretch row is missed at every corner, by 0.46 dB at the best.
