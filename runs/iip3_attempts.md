@@ -151,4 +151,14 @@ otherwise. Gains are single tone (convert) in the order above; IIP3 is settled.
 | W11 | W10 with the LO tail on the fixed mirror | not run | slow_cold +5.13, slow_hot +3.91, fast_cold_low +5.68 | record starts spread 0.33 and 0.44 dB at slow_cold and fast_cold_low |
 | W12 | W10 with the LO tail unit at a third of the first cut's density (MLO three fingers, tail 192) | not run | slow_cold +5.05, slow_hot +4.13, fast_cold_low +5.51 | none at the corners run |
 
-W12 is committed. Its figures at every corner are those of the full sign-off run below.
+| W13 | W12 with MC0 at 8 fingers instead of 48, for MC0's VDS at ff and 85 C | not run | not run | quad 45.2 mV and the vgq leg's PMOS -0.6 mV at slow_hot: MN0's VDS no longer matched MN1's, and the pair current rose |
+| W14 | W12 with R1 1 um, MC2 144 fingers, MP1 134 fingers | not run | +5.89 / +5.11 / +4.16 / +6.70 / +5.57 | record starts spread 0.36 dB at fast_cold |
+| W15 | W12 with R1 1 um, MN2 24 fingers on rhigh 1 x 1.05 um and rppd 1 x 5.5 um, MC2 48 fingers | not run | +5.82 / +4.97 / +4.28 / +6.55 / +5.38 | record starts spread 0.32 dB at fast_cold; bleeder replica 20 mV into triode at ff, 1.32 V, 85 C |
+| W16 | W15 with R2 5.6 um and MP1 130 fingers | not run | +6.13 / +5.17 / +4.54 / +6.86 / +5.64 | record starts spread 0.38 dB at fast_cold |
+| W17 | W16 with the LO buffer's input biased from a leg of its own | not run | fast_cold +6.86 | record starts spread 0.39 dB at fast_cold |
+| W18 | W16 with a second replica stack on ct (MRB1, MRB2, fed by MP1B) | 8.08 / 7.80 / 7.31 / 8.22 / 7.75 | +6.10 / +5.13 / +4.52 / +6.80 / +5.60 | none at the locked corners; record starts spread 0.08 to 0.13 dB |
+
+W18 is committed. Its two-tone gain is 7.71 / 7.30 / 7.03 / 7.73 / 7.27 dB and its supply power
+10.45 mW at typical. The worst corner is slow_hot at +4.52 dBm settled: the +4 dBm target is met
+at every locked corner, the +5 dBm aim is not. Two crossings at 1.08 V and 85 C with the highest
+resistors stay under +4 dBm (runs/crossings.md).
