@@ -476,7 +476,8 @@ to CR-10). Figures are from the sign-off run named above and from ``make crossin
      - The copy is half the replica's size (MB1 8.4 um, MB2 16 um). It sits in the bias block, not
        beside the replica; that placement comes with the bias block's layout.
      - ``bleeder_headroom_seeds`` and ``quad_headroom_seeds``, eight seeds at typical:
-       SEEDS.
+       bleeder margin 97.1 mV and quad margin 176.5 mV at the least, pair current -1.8 to
+       +4.1 % of its replica's ratio.
    * - CR-4
      - medium
      - The new leg's stack does not fit at slow_hot: MN2's source 0.21 V up, the cascode in
