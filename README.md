@@ -95,24 +95,24 @@ Recorded runs outside CI, each in runs/ with its date:
 
 | Run | What it shows |
 |---|---|
-| `make drift` (runs/drift.md) | the two-tone bench at the five locked corners, each record read from later starts and over two cycles of 20 MHz: spreads of 0.25 to 0.75 dB, from the LO's settling, in single-corner runs of 2026-12-25 |
-| `make crossings` (runs/crossings.md) | seven crossings outside the locked corners; three rows missed there, listed in signoff/pending |
-| `make compression` (runs/compression.md) | input P1dB -7.8 dBm available at typical; the output peaks at 555 mV at 0 dBm and folds back to 364 mV at +6 dBm |
-| `make slow_start` (runs/slow_start.txt) | the power-up bench with 100 pF and 1 nF DC blocks; ct settles in 460 ns and in over 3 us |
-| `make iip2` (runs/iip2.txt) | IIP2 +29.5 to +31.1 dBm over four seeds, after 100 ns of settling |
+| `make drift` (runs/drift.md) | the two-tone bench at the five locked corners, each record read from later starts and over two cycles of 20 MHz |
+| `make crossings` (runs/crossings.md) | eight crossings outside the locked corners; two at 1.08 V and 85 C with the highest resistors miss the quad margin and the settled IIP3, listed in signoff/pending |
+| `make compression` (runs/compression.md) | input P1dB -7.8 dBm available at typical and the fold-back above 0 dBm; recorded before the DC-coupled followers and the tracking bias, not rerun |
+| `make slow_start` (runs/slow_start.txt) | the power-up bench with 100 pF and 1 nF DC blocks; recorded before the DC-coupled followers and the tracking bias, not rerun |
+| `make iip2` (runs/iip2.txt) | IIP2 from the even part over four seeds at typical |
 | runs/iip2_settling.md | the IIP2 bench's even part against its record start, which sets its 60 ns of settling |
 | runs/headroom_settling.md | the headroom margins at slow_cold over 25 ns windows to 400 ns, which set the settled window |
 | runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
 | runs/row_checks.md | each of the project's own rows in a case where it fails |
-| runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core |
-| `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm, four corners |
-| `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz at the four corners |
+| runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core, with the tracking bias in attempt 6 |
+| `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm; recorded before the DC-coupled followers and the tracking bias, not rerun |
+| `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz; recorded before the DC-coupled followers and the tracking bias, not rerun (the sparam bench on the present circuit is in the results above) |
 | `make area` (runs/area.md) | the bounding boxes of the drawn blocks |
 | `make model` (runs/model.md) | the model bench at the five locked corners: model and settled transistor IIP3, the IIP3 of each block alone, and the model's noise budget |
-| `make maps` (runs/model_maps.md) | the model's IIP3 against the LO amplitude, with the optimum that C_cs sets, and against the pair bias, with the two-tone run at three reference currents |
-| runs/noise.md | the noise bench's method and its budget by contributor at the four corners |
-| runs/faults.md | the planted quad fault (gates drawn at 0.26 um): the gain it costs at each corner and the C_cs it adds |
-| `make fault_model` (runs/fault_model.md) | the model bench on a copy with that fault, to show how far the model's figures move |
+| `make maps` (runs/model_maps.md) | the model's IIP3 against the LO amplitude and against the pair bias, with two-tone runs beside it; recorded before the DC-coupled followers and the tracking bias, not rerun |
+| runs/noise.md | the noise bench's method and its budget by contributor, at the five corners with the tracking bias |
+| runs/faults.md | the planted quad fault (gates drawn at 0.26 um): what it costs at each corner, now caught by the IIP3 row |
+| `make fault_model` (runs/fault_model.md) | the model bench on a copy with that fault; recorded before the DC-coupled followers and the tracking bias, not rerun |
 
 ## Setting up and running
 
@@ -137,7 +137,7 @@ netlists that the sign-off simulates. Other targets: `make crossings`, `make com
 `make drift` and `make slow_start` (above), `make sizing` reruns the IIP3 maps of the sizing analysis into runs/sizing.txt,
 `make iip2` runs the IIP2 bench over its four seeds and records the result in runs/iip2.txt,
 and `make lo_sweep` runs the LO buffer and the two-tone bench at seven LO source levels and
-the four corners into runs/lo_sweep.md. `make model` runs the model bench at the five locked corners into runs/model.md, and `make maps` the model's IIP3 maps, with two-tone runs beside them, into runs/model_maps.md (about 25 minutes). `make datasheet` draws the plots of doc/datasheet.md
+the five locked corners into runs/lo_sweep.md. `make model` runs the model bench at the five locked corners into runs/model.md, and `make maps` the model's IIP3 maps, with two-tone runs beside them, into runs/model_maps.md (about 25 minutes). `make datasheet` draws the plots of doc/datasheet.md
 into doc/plots from the records in runs/ alone, and runs no simulation.
 
 ## Layout of the repository
