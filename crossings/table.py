@@ -70,7 +70,7 @@ def main(argv=None):
         "quad and load from their extraction and the other blocks from their schematics, at "
         "the combinations of process, "
         "supply, temperature and passives that the specification allows and that none of the "
-        "four locked corners covers. The rows and limits are those of the sign-off configuration "
+        "five locked corners covers. The rows and limits are those of the sign-off configuration "
         f"and its locked limits for these benches, copied into {LIMITS}. None of this gates CI.",
         "",
         "| Crossing | MOS | VDD (V) | Temp (C) | Resistors and capacitors |",
