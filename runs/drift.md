@@ -33,3 +33,22 @@ wandered from +4.36 to +4.81 dBm. Between 30 and 60 ns vgq and the quad-gate mea
 0.65 and 1.15 mV (5 ns means). In a second copy the RF tones were switched on at 100 ns, after
 the LO had run for 100 ns, and the records started 30 to 70 ns after the RF read +4.58 to
 +4.65 dBm, a spread of 0.07 dB, with +4.64 dBm over two cycles.
+
+Those runs were on the circuit before the pair's bias tracked temperature and before the bias
+nodes were made to settle inside 30 ns (doc/failures.md, runs/iip3_attempts.md attempt 6). On
+the present circuit the spread is 0.08 to 0.13 dB at the five corners and the settled IIP3 at
+least +4.52 dBm; the last run below is its record.
+## Last run
+
+make drift, 2026-12-25, exit 0:
+
+    twotone typical: gain_db=7.7058, iip3_dbm=6.1291, im3_low_dbc=-62.258, im3_high_dbc=-64.804, iip3_low_dbm=6.1291, iip3_high_dbm=7.4021, iip3_from_35ns_dbm=6.1102, iip3_from_40ns_dbm=6.1054, iip3_from_45ns_dbm=6.084, iip3_from_55ns_dbm=6.0334, iip3_settled_dbm=6.1013, window_spread_db=0.095629
+    twotone slow_cold: gain_db=7.2983, iip3_dbm=5.1623, im3_low_dbc=-60.325, im3_high_dbc=-63.585, iip3_low_dbm=5.1623, iip3_high_dbm=6.7927, iip3_from_35ns_dbm=5.1329, iip3_from_40ns_dbm=5.1274, iip3_from_45ns_dbm=5.0873, iip3_from_55ns_dbm=5.0692, iip3_settled_dbm=5.1336, window_spread_db=0.09311
+    twotone slow_hot: gain_db=7.0263, iip3_dbm=4.5418, im3_low_dbc=-59.084, im3_high_dbc=-59.553, iip3_low_dbm=4.5418, iip3_high_dbm=4.7766, iip3_from_35ns_dbm=4.5317, iip3_from_40ns_dbm=4.5411, iip3_from_45ns_dbm=4.5242, iip3_from_55ns_dbm=4.4644, iip3_settled_dbm=4.5168, window_spread_db=0.0774
+    twotone fast_cold: gain_db=7.7284, iip3_dbm=6.836, im3_low_dbc=-63.672, im3_high_dbc=-68.594, iip3_low_dbm=6.836, iip3_high_dbm=9.297, iip3_from_35ns_dbm=6.7871, iip3_from_40ns_dbm=6.7649, iip3_from_45ns_dbm=6.7391, iip3_from_55ns_dbm=6.7105, iip3_settled_dbm=6.7954, window_spread_db=0.12551
+    twotone fast_cold_low: gain_db=7.2663, iip3_dbm=5.6377, im3_low_dbc=-61.275, im3_high_dbc=-65.209, iip3_low_dbm=5.6377, iip3_high_dbm=7.6047, iip3_from_35ns_dbm=5.5957, iip3_from_40ns_dbm=5.5793, iip3_from_45ns_dbm=5.5402, iip3_from_55ns_dbm=5.5082, iip3_settled_dbm=5.5994, window_spread_db=0.12951
+    row conversion_gain, met on the schematic: 7.0263 dB (at least 6) at slow_hot; 5 values from 7.0263 to 7.7284
+    row iip3, met on the schematic: 4.5418 dBm (at least 2) at slow_hot; 5 values from 4.5418 to 6.836
+    row window_agreement, met on the schematic: 0.12951 dB (at most 0.3) at fast_cold_low; 5 values from 0.0774 to 0.12951
+    row iip3_settled, met on the schematic: 4.5168 dBm (at least 4) at slow_hot; 5 values from 4.5168 to 6.7954
+    Not a sign-off. Schematic of cavmix_lobuf, cavmix_ifbuf, cavmix_bias; runs in build/signoff/drift/spec
