@@ -58,8 +58,8 @@ T {MQR: a 64 um quad device cut to 1:5, at 150 uA.
 MGB, two 0.75 um fingers, is a narrow M1 in triode with its gate at vgq.
 It puts gqx, where the pair's drains should sit,
 at the pair VDSAT plus about 40 mV, low enough that MP5
-stays saturated at 1.08 V (6 mV at slow_hot, the
-least of the bias legs) while the LO tail keeps 88 mV.} 1600 -400 0 0 0.22 0.22 {}
+stays saturated at 1.08 V (4 mV at slow_hot, the
+least of the bias legs) while the LO tail keeps 66 mV.} 1600 -400 0 0 0.22 0.22 {}
 T {C1: vbp decoupling, 30 x 30 um cap_cmim, about 1.4 pF.
 vgq has none: the LO buffer's bias resistors already hang
 about 5.8 pF on it, and less there settles it sooner.

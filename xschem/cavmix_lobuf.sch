@@ -18,8 +18,8 @@ Biasing the port common mode from vgq through 45 kohm charged the
 source's DC blocks too and took microseconds to settle.
 vgq is a quad device's VGS plus a VDSAT and margin, and M1 and M2
 run at the quad's current density, so the tail keeps its margin
-at slow_hot (88 mV) and the gates peak near 1.04 V at fast_cold.} -400 -200 0 0 0.22 0.22 {}
-T {M1, M2: 96 um x 0.13 um, 48 fingers of 2 um, 1.6 mA each,
+at slow_hot (66 mV) and no LO buffer node passes 1.28 V at fast_cold.} -400 -200 0 0 0.22 0.22 {}
+T {M1, M2: 96 um x 0.13 um, 48 fingers of 2 um, 1.5 mA each at tt,
 about half the on quad's current density, so that gates at vgq
 leave the tail its margin.
 The 0.45 V peak differential at the port steers the tail almost
@@ -32,8 +32,9 @@ The tail tracks the pair's bias and carries 4.4 mA at slow_hot;
 margin there (38 mV at 25 uA a finger).} 0 -200 0 0 0.22 0.22 {}
 T {R5, R6 = 270 ohm: 4 um wide, 3.9 um long. With the drawn core
 the LO at the quad fell from 468 to 410 mV at slow_hot; these loads
-and M3 bring it back to 486 mV and the slow_hot gain to 6.4 dB
-(runs/extraction.md). The drain pole stays above 2.6 GHz.} 500 -820 0 0 0.22 0.22 {}
+and M3 brought it back to 486 mV and the slow_hot gain to 6.4 dB
+(runs/extraction.md); with the tail tracking the pair's bias it is
+528 mV there now. The drain pole stays above 2.6 GHz.} 500 -820 0 0 0.22 0.22 {}
 T {C1, C2: 26 x 26 um cap_cmim, 1.0 pF, bottom plate on the drain.
 About 0.9 of the drain swing reaches the quad gates and wire.} 500 -200 0 0 0.22 0.22 {}
 T {R7, R8: rhigh 0.5 x 1.6 um, 5 kohm from vgq.
