@@ -53,7 +53,8 @@ the model, and `make datasheet` draws its plots.
 ## Results
 
 Figures from `signoff sim signoff/cavmix.toml` runs of 2026-12-25 on the committed circuit, at
-the five locked corners; the same rows are judged by `signoff run signoff/cavmix.toml` in CI.
+the five locked corners. The `signoff run signoff/cavmix.toml` of `.ci/run` on a clean clone the
+same day read the same values (its spec/values.csv).
 The transconductor, quad and load come from Magic's extraction (capacitance only, parallel
 fingers merged by tools/merge_fingers.py), the other three blocks from their schematics; signoff
 labels every such row "on the schematic" because three leaves are schematics. The limit is the

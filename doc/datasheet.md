@@ -80,8 +80,8 @@ core: the transconductor, quad and load from Magic's extraction (capacitance onl
 fingers merged by tools/merge_fingers.py) and the other three blocks from their schematics. The
 sign-off tool labels such rows "on the schematic", because three leaves are schematics. The
 model's figures are in their own section below. "signoff sim" is `signoff sim
-signoff/cavmix.toml BENCH` at the five corners on 2026-12-25, on the circuit as committed; CI's
-`signoff run` judges the same rows. Limits are the specification's, except the LO drive, the
+signoff/cavmix.toml BENCH` at the five corners on 2026-12-25, on the circuit as committed; the
+`signoff run` of `.ci/run` on a clean clone the same day read the same values. Limits are the specification's, except the LO drive, the
 settled IIP3 and the window agreement, which are rows of the project.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_cold_low | Limit | Run |
