@@ -112,7 +112,7 @@ CURRENTS = ("pair_p", "pair_n", "bleed_p", "bias_mr1")
 
 def vector_lines(groups):
     """abs(VDS) - VDSAT of every device, since extraction may swap drain and source of a
-    finger, and the summed current of the pair and a bleeder."""
+    finger, and the summed currents that the bench averages."""
     lines = []
     for name, devices in groups.items():
         for index, device in enumerate(devices):
