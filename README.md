@@ -45,7 +45,7 @@ the model, and `make datasheet` draws its plots.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | input | 100 uA reference current, sourced into the pin |
+| ibias | input | 100 uA reference current, exactly (every figure is at 100 uA), sourced into the pin |
 | rf_p, rf_n | input | RF, 100 ohm differential, AC-coupled by the source |
 | lo_p, lo_n | input | LO at 2.400 GHz, 0 dBm, 100 ohm differential (50 ohm a side to vss), AC-coupled by the source and again inside |
 | if_p, if_n | output | IF, into 10 kohm differential and 2 pF a side |
@@ -67,14 +67,14 @@ specification's; rows not met, and parts not built, stand in signoff/pending.
 | IIP3, 30 to 80 ns record (dBm) | +6.13 | +5.16 | +4.54 | +6.84 | +5.64 | at least +2 | extracted core |
 | IIP3, settled, 30 to 130 ns record (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | at least +4, project row | extracted core |
 | IIP3 spread over record starts of 30 to 55 ns and the 100 ns record (dB) | 0.10 | 0.09 | 0.08 | 0.13 | 0.13 | at most 0.3, project row | extracted core |
-| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.9 | -23.2 | -22.7 | -22.7L | at most -10 | extracted core |
+| S11, 2.3 to 2.5 GHz, worst (dB) | -24.6 | -22.9 | -23.2 | -22.7 | -22.7 | at most -10 | extracted core |
 | LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | | at most 3 | extracted core |
 | Supply power (mW) | 10.45 | | | | | at most 16 | extracted core |
 | IIP2, worst of 4 seeds, even part (dBm) | +46.0 | | | | | at least +40, stretch | extracted core |
-| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.46L | at most 12, stretch, **not met** at every corner | .noise at 16 frozen LO phases, extracted core |
-| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +7.69L | | model, parameters from block runs of the extracted core |
-| Transistor IIP3 the model is judged against, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +6.80L | | model bench's own two-tone run |
-| Model IIP3 error against the transistors (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.90L | at most 2 | model bench |
+| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 | at most 12, stretch, **not met** at every corner | .noise at 16 frozen LO phases, extracted core |
+| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +6.20 | | model, parameters from block runs of the extracted core |
+| Transistor IIP3 the model is judged against, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | | model bench's own two-tone run |
+| Model IIP3 error against the transistors (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.60 | at most 2 | model bench |
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
 slow_hot (ss, 1.08 V, 85 C, passives bcs), fast_cold (ff, 1.32 V, -20 C, passives wcs) and

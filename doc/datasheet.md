@@ -63,6 +63,10 @@ transistor schematics with estimated wire loads.
 | IF load | | 10 kohm and 2 pF a side | | |
 | DC block of the RF and LO sources | | 20 | 100 | pF |
 
+Every figure is at a reference of exactly 100 uA. The reference's tolerance is not
+characterised, and a reference 10 % high with the LO at +6 dBm fails the specification's IIP3 on
+slow transistors and passives at 1.08 V and 85 C.
+
 Conversion was simulated with tones at 2.440 and 2.460 GHz, and the match from 2.3 to 2.5 GHz.
 The LO power range is the one over which make lo_sweep (below) meets the gain, IIP3 and LO
 drive rows at every corner, and its low end is set by the gain at slow_hot. The headroom bench
