@@ -71,10 +71,10 @@ specification's; rows not met, and parts not built, stand in signoff/pending.
 | LO at the IF output, worst of 16 seeds (mV) | 0.49 | | | | | at most 3 | extracted core |
 | Supply power (mW) | 10.45 | | | | | at most 16 | extracted core |
 | IIP2, worst of 4 seeds, even part (dBm) | +46.0 | | | | | at least +40, stretch | extracted core |
-| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 | at most 12, stretch, **not met** at every corner | .noise at 16 frozen LO phases, extracted core |
-| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +6.20 | | model, parameters from block runs of the extracted core |
-| Transistor IIP3 the model is judged against, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | | model bench's own two-tone run |
-| Model IIP3 error against the transistors (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.60 | at most 2 | model bench |
+| DSB noise figure at 40 MHz, estimate (dB) | 13.17 | 12.54 | 14.28 | 12.46 | 12.52 | at most 12, stretch, **not met** at every corner | .noise at 16 frozen LO phases, extracted core; noise bench (runs/noise.md) |
+| Model IIP3 (dBm) | +6.43 | +5.56 | +4.41 | +7.69 | +6.20 | | model, parameters from block runs of the extracted core; make model (runs/model.md) |
+| Transistor IIP3 the model is judged against, settled (dBm) | +6.10 | +5.13 | +4.52 | +6.80 | +5.60 | | model bench's own two-tone run, extracted core; make model (runs/model.md) |
+| Model IIP3 error against the transistors (dB) | 0.33 | 0.43 | 0.10 | 0.90 | 0.60 | at most 2 | model bench; make model (runs/model.md) |
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs),
 slow_hot (ss, 1.08 V, 85 C, passives bcs), fast_cold (ff, 1.32 V, -20 C, passives wcs) and
@@ -105,6 +105,7 @@ Recorded runs outside CI, each in runs/ with its date:
 | runs/headroom_settling.md | the headroom margins at slow_cold over 25 ns windows to 400 ns, which set the settled window |
 | runs/extraction.md | extracted capacitance against the estimates, and the finger merge against Magic's netlist |
 | runs/row_checks.md | each of the project's own rows in a case where it fails |
+| runs/reference.md | the two-tone run at ss, 1.08 V, 85 C, wcs with the reference 10 % high and the LO at +6 dBm, which misses the specification's IIP3 |
 | runs/iip3_attempts.md | every IIP3 attempt, on the schematic and on the drawn core, with the tracking bias in attempt 6 |
 | `make lo_sweep` (runs/lo_sweep.md) | two-tone gain and IIP3 and the LO at the quad gates, LO source from -6 to +6 dBm; recorded before the DC-coupled followers and the tracking bias, not rerun |
 | `make s11` (runs/s11.md) | the S11 curve from 2.3 to 2.5 GHz; recorded before the DC-coupled followers and the tracking bias, not rerun (the sparam bench on the present circuit is in the results above) |
