@@ -66,8 +66,8 @@ transistor schematics with estimated wire loads.
 Every figure is at a reference of exactly 100 uA. The reference's tolerance is not
 characterised, and a reference 10 % high with the LO at +6 dBm fails the specification's IIP3 on
 slow transistors and passives at 1.08 V and 85 C. The two-tone run of the extracted core
-there (ss, 1.08 V, 85 C, wcs) reads +1.57 dBm against +2 dBm, and +2.88 and +2.33 dBm with only
-one of the two (runs/reference.md, signoff sim, 2026-12-26).
+there reads +1.57 dBm against +2 dBm, and +2.88 and +2.33 dBm with only one of the two
+(runs/reference.md, signoff sim, 2026-12-26).
 
 Conversion was simulated with tones at 2.440 and 2.460 GHz, and the match from 2.3 to 2.5 GHz.
 The LO power range is the one over which make lo_sweep (below) meets the gain, IIP3 and LO
